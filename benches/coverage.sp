@@ -1,0 +1,50 @@
+coverage: ring frequency at trim codes 0 and 63, at 27 C and 1.8 V
+* Rows coverage_low (f_code0_mhz <= 6.5) and coverage_high (f_code63_mhz >= 10), at each process
+* corner with its resistor and capacitor corner; signoff sets 27 C and vdd = 1.8 V for them.
+* Circuit: bugosc_analog (reference, core, decaps, restorer) with idac joined to the vbp diode and
+* the ring closed; clk_ring loaded by what the macro hangs on it (two kit clock gates' CLK pins
+* and the qualifier's flops, estimated). Power-down is released at 100 ns through 50 ohm with a
+* 100 ps edge; the trim pins are driven through 50 ohm.
+* Measured: from the restorer's output clk_ring, code 0 in one window and code 63 in the next,
+* each the mean frequency over the whole periods that fit after a settling quarter.
+.include ../ip/bugosc.spice
+Vsupa vdda 0 {vdd}
+Vpd pd_s 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
+Rpd pd_s pd 50
+Vtrim0 t0_s 0 pwl(0 0)
+Vtrim1 t1_s 0 pwl(0 0)
+Vtrim2 t2_s 0 pwl(0 0)
+Vtrim3 t3_s 0 pwl(0 0)
+Vtrim4 t4_s 0 pwl(0 0)
+Vtrim5 t5_s 0 pwl(0 0)
+Rt0 t0_s trim0 50
+Rt1 t1_s trim1 50
+Rt2 t2_s trim2 50
+Rt3 t3_s trim3 50
+Rt4 t4_s trim4 50
+Rt5 t5_s trim5 50
+Xan vdda 0 pd trim0 trim1 trim2 trim3 trim4 trim5 vbp vbp vbn ring ring clk_ring bias_ok
++ bugosc_analog
+* clk_ring's load in the macro: two kit dlclkp_1 (gates closed) and the qualifier's flops
+Xcg1 clk_ring 0 0 0 vdda vdda g1 sky130_fd_sc_hd__dlclkp_1
+Xcg2 clk_ring 0 0 0 vdda vdda g2 sky130_fd_sc_hd__dlclkp_1
+Cpin clk_ring 0 9f   $ estimate: 5 flops' CLK pins (Liberty, 1.79 fF each)
+.control
+set num_threads=1
+set tw_clk = clk_ring
+let tw_run = 3u
+let tw_win = 1.5u
+let tw_vhi = @vsupa[dc]
+let tw_vset = tw_vhi
+let tw_search = 0
+let tw_n = 2
+compose tw_codes values 0 63
+.endc
+.include trim_windows.ctl
+.control
+let f_code0_mhz = tw_f[0] / 1e6
+let f_code63_mhz = tw_f[1] / 1e6
+echo "f_code0_mhz = $&f_code0_mhz"
+echo "f_code63_mhz = $&f_code63_mhz"
+.endc
+.end

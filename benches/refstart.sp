@@ -1,0 +1,92 @@
+refstart: start-up of the self-biased reference, seen at the mirror's output current
+* Rows ref_start_enable (refstart.enable_us <= 5) and ref_start_ramp (refstart.ramp_us <= 5), at
+* each corner's process, supply and temperature.
+* Circuit: bugosc_analog (reference, core with its precharge, decaps, restorer, ring running) with
+* a 0 V ammeter between the vbp diode and idac; the gate line starts at 0 V (power-down).
+* The 8 MHz code is found first at 27 C and 1.8 V (trim_windows.ctl, search mode), then held.
+* Case 1 (enable): power-down released at 100 ns through 50 ohm, 100 ps edge; enable_us is the
+*   time from that edge to the last exit of i(vam) from a band of +/-2 % around its settled value
+*   (the mean over the last 2 us of a 12 us run).
+* Case 2 (supply ramp): vdda ramps 0 to the corner's supply in 10 us with power-down held low
+*   (enable high); ramp_us is the time from the end of the ramp to the last exit from the band
+*   (settled value: the mean over 20-22 us).
+* Also printed: the settled currents, and the largest overshoot above the settled value in %.
+.include ../ip/bugosc.spice
+Vsupa vdda_s 0 {vdd}
+Vramp vdda vdda_s pwl(0 0)
+Vpd pd_s 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
+Rpd pd_s pd 50
+Vtrim0 t0_s 0 pwl(0 0)
+Vtrim1 t1_s 0 pwl(0 0)
+Vtrim2 t2_s 0 pwl(0 0)
+Vtrim3 t3_s 0 pwl(0 0)
+Vtrim4 t4_s 0 pwl(0 0)
+Vtrim5 t5_s 0 pwl(0 0)
+Rt0 t0_s trim0 50
+Rt1 t1_s trim1 50
+Rt2 t2_s trim2 50
+Rt3 t3_s trim3 50
+Rt4 t4_s trim4 50
+Rt5 t5_s trim5 50
+Vam vbp idac 0
+Xan vdda 0 pd trim0 trim1 trim2 trim3 trim4 trim5 idac vbp vbn ring ring clk_ring bias_ok
++ bugosc_analog
+Xcg1 clk_ring 0 0 0 vdda vdda g1 sky130_fd_sc_hd__dlclkp_1
+Xcg2 clk_ring 0 0 0 vdda vdda g2 sky130_fd_sc_hd__dlclkp_1
+Cpin clk_ring 0 9f   $ estimate: 5 flops' CLK pins (Liberty, 1.79 fF each)
+.control
+set num_threads=1
+let v_corner = @vsupa[dc]
+set t_corner = $temp
+alter @vsupa[dc] = 1.8
+option temp=27
+set tw_clk = clk_ring
+let tw_run = 3u
+let tw_win = 1.2u
+let tw_vhi = 1.8
+let tw_vset = v_corner
+let tw_search = 1
+.endc
+.include trim_windows.ctl
+.control
+echo "code_8mhz = $&code8"
+alter @vsupa[dc] = v_corner
+option temp=$t_corner
+* ---- case 1: from power-down, enable at 100 ns ----
+tran 0.5n 12u
+meas tran i_set_en avg i(vam) from=10u to=12u
+let dev = abs(i(vam) / i_set_en - 1)
+meas tran t_en when dev=0.02 cross=last
+let enable_us = (t_en - 100n) * 1e6
+meas tran i_max_en max i(vam) from=100n to=12u
+let over_en_pct = 100 * (i_max_en / i_set_en - 1)
+* ---- case 2: supply ramp 0 to the corner's supply in 10 us, enable high throughout ----
+alter @vsupa[dc] = 0
+let rp = vector(4)
+let rp[0] = 0
+let rp[1] = 0
+let rp[2] = 10u
+let rp[3] = v_corner
+alter @vramp[pwl] = rp
+let pp = vector(2)
+let pp[0] = 0
+let pp[1] = 0
+alter @vpd[pwl] = pp
+tran 0.5n 22u
+meas tran i_set_ramp avg i(vam) from=20u to=22u
+let dev = abs(i(vam) / i_set_ramp - 1)
+meas tran t_ramp when dev=0.02 cross=last
+let ramp_us = (t_ramp - 10u) * 1e6
+* inside the band already when the ramp ends: zero time to settle
+if ramp_us lt 0
+  let ramp_us = 0
+end
+let i_set_en_ua = i_set_en * 1e6
+let i_set_ramp_ua = i_set_ramp * 1e6
+echo "enable_us = $&enable_us"
+echo "ramp_us = $&ramp_us"
+echo "i_settled_ua = $&i_set_en_ua"
+echo "i_settled_ramp_ua = $&i_set_ramp_ua"
+echo "overshoot_pct = $&over_en_pct"
+.endc
+.end

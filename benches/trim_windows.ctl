@@ -1,0 +1,192 @@
+* trim_windows.ctl: runs trim codes one after another, each in its own window of one transient,
+* measures the ring frequency in each window, and (in search mode) finds the 8 MHz code, the
+* trim code whose frequency is nearest 8.00 MHz. Hand-written. A bench includes it between two of
+* its control blocks. One transient serves several codes, since a code step settles in tens of
+* ns while a start-up takes microseconds.
+* The bench sets, before it:
+*   set tw_clk = NODE     the ring clock, for example clk_ring or xdut.clk_ring
+*   let tw_run = T        time at which the circuit runs settled at the first code (s)
+*   let tw_win = T        one code window (s): the first quarter settles, the rest is measured
+*   let tw_vhi = V        trim high level during the windows (the supply); the clock is read at
+*                         half of it
+*   let tw_vset = V       trim high level left on the pins afterwards
+*   let tw_search = 1     search mode; or 0, with the codes to measure in tw_codes (up to 8)
+*                         and their count in tw_n
+* and drives the trim pins from PWL sources vtrim0 .. vtrim5 (through their source resistance).
+* Search mode: the bench first sets the circuit to 27 C and 1.8 V, where the code is defined (at
+* the corner's process, R and C). Pass 1 runs codes 0 and 63; f is close to linear in
+* (32 + code), so the crossing of 8.00 MHz is estimated from them; pass 2 runs five codes around
+* it. If the nearest of those is at the edge of the five (and not 0 or 63), a further pass runs
+* five codes around the secant's estimate from that pass; still at an edge after five passes is an
+* error. It leaves code8 (the 8 MHz code), f8_mhz (its frequency), tw_f0_mhz, tw_f63_mhz, and the
+* trim pins held at code8.
+* List mode: it leaves tw_f (Hz, one a code) and the pins at the last code.
+* A window whose frequency can't be measured stops the run with an error (a check that can't
+* run fails).
+.control
+let tw_target = 8.0e6
+let tw_th = tw_vhi / 2
+let tw_f = vector(8)
+if tw_search eq 1
+  let tw_codes = vector(8)
+  let tw_n = 2
+  let tw_codes[0] = 0
+  let tw_codes[1] = 63
+end
+let tw_pass = 0
+let tw_done = 0
+if tw_search eq 1
+  let code8 = -1
+  let f8_mhz = -1
+end
+while tw_done eq 0
+  * ---- build the trim PWLs for this pass: window i from tw_run + i tw_win ----
+  let tw_npts = 2 + 4 * (tw_n - 1)
+  let tw_k = 0
+  while tw_k lt 6
+    let tw_p = vector(tw_npts)
+    let tw_c0 = tw_codes[0]
+    let tw_p[0] = 0
+    let tw_p[1] = tw_vhi * (floor(tw_c0 / 2^tw_k) - 2 * floor(tw_c0 / 2^(tw_k + 1)))
+    let tw_i = 1
+    while tw_i lt tw_n
+      let tw_ti = tw_run + tw_i * tw_win
+      let tw_ca = tw_codes[tw_i - 1]
+      let tw_cb = tw_codes[tw_i]
+      let tw_j = 2 + 4 * (tw_i - 1)
+      let tw_p[tw_j] = tw_ti - 100p
+      let tw_p[tw_j + 1] = tw_vhi * (floor(tw_ca / 2^tw_k) - 2 * floor(tw_ca / 2^(tw_k + 1)))
+      let tw_p[tw_j + 2] = tw_ti
+      let tw_p[tw_j + 3] = tw_vhi * (floor(tw_cb / 2^tw_k) - 2 * floor(tw_cb / 2^(tw_k + 1)))
+      let tw_i = tw_i + 1
+    end
+    * ngspice reads '$&tw_k[' as an index, so each pin is named in full
+    if tw_k eq 0
+      alter @vtrim0[pwl] = tw_p
+    end
+    if tw_k eq 1
+      alter @vtrim1[pwl] = tw_p
+    end
+    if tw_k eq 2
+      alter @vtrim2[pwl] = tw_p
+    end
+    if tw_k eq 3
+      alter @vtrim3[pwl] = tw_p
+    end
+    if tw_k eq 4
+      alter @vtrim4[pwl] = tw_p
+    end
+    if tw_k eq 5
+      alter @vtrim5[pwl] = tw_p
+    end
+    let tw_k = tw_k + 1
+  end
+  let tw_stop = tw_run + tw_n * tw_win
+  tran 0.5n $&tw_stop
+  * ---- frequency in each window: first rise after the settling quarter, then as many whole
+  * ---- periods as fit before the window ends
+  let tw_i = 0
+  while tw_i lt tw_n
+    let tw_ta = tw_run + tw_i * tw_win + tw_win / 4
+    let tw_tb = tw_run + (tw_i + 1) * tw_win
+    let tw_r1 = -1
+    let tw_r2 = -1
+    meas tran tw_r1 when v($tw_clk)=$&tw_th rise=1 from=$&tw_ta to=$&tw_tb
+    meas tran tw_r2 when v($tw_clk)=$&tw_th rise=2 from=$&tw_ta to=$&tw_tb
+    if tw_r2 lt 0
+      echo "trim_windows: error: no two clock edges on $tw_clk in window $&tw_i"
+      quit 1
+    end
+    let tw_np = floor((tw_tb - tw_r1) / (tw_r2 - tw_r1))
+    let tw_rn = tw_r2
+    if tw_np gt 2
+      let tw_rn = -1
+      meas tran tw_rn when v($tw_clk)=$&tw_th rise=$&tw_np from=$&tw_ta to=$&tw_tb
+      if tw_rn lt 0
+        echo "trim_windows: error: edge count failed in window $&tw_i"
+        quit 1
+      end
+    else
+      let tw_np = 2
+    end
+    let tw_f[tw_i] = (tw_np - 1) / (tw_rn - tw_r1)
+    let tw_cc = tw_codes[tw_i]
+    let tw_fm = tw_f[tw_i] / 1e6
+    echo "trim_windows: code $&tw_cc f_mhz $&tw_fm"
+    let tw_i = tw_i + 1
+  end
+  * ---- next pass ----
+  if tw_search eq 0
+    let tw_done = 1
+  else
+  if tw_pass eq 0
+    let tw_f0_mhz = tw_f[0] / 1e6
+    let tw_f63_mhz = tw_f[1] / 1e6
+    let tw_est = floor(63 * (tw_target - tw_f[0]) / (tw_f[1] - tw_f[0]) + 0.5)
+    let tw_centre = tw_est
+  else
+    * nearest of this pass; ties go to the lower code
+    let tw_best = 0
+    let tw_i = 1
+    while tw_i lt tw_n
+      if abs(tw_f[tw_i] - tw_target) lt abs(tw_f[tw_best] - tw_target)
+        let tw_best = tw_i
+      end
+      let tw_i = tw_i + 1
+    end
+    let code8 = tw_codes[tw_best]
+    let f8_mhz = tw_f[tw_best] / 1e6
+    let tw_edge_lo = (tw_best eq 0) and (code8 gt 0)
+    let tw_edge_hi = (tw_best eq tw_n - 1) and (code8 lt 63)
+    if tw_edge_lo or tw_edge_hi
+      if tw_pass ge 5
+        echo "trim_windows: error: still at the edge of its window after 5 passes (code $&code8)"
+        quit 1
+      end
+      * secant through this pass's end codes, from the nearest code
+      let tw_slope = (tw_f[tw_n - 1] - tw_f[0]) / (tw_codes[tw_n - 1] - tw_codes[0])
+      let tw_centre = floor(code8 + (tw_target - tw_f[tw_best]) / tw_slope + 0.5)
+    else
+      let tw_done = 1
+    end
+  end
+  if tw_done eq 0
+    * five codes around the centre, inside 0..63
+    let tw_lo = tw_centre - 2
+    if tw_lo lt 0
+      let tw_lo = 0
+    end
+    if tw_lo gt 59
+      let tw_lo = 59
+    end
+    let tw_n = 5
+    let tw_i = 0
+    while tw_i lt 5
+      let tw_codes[tw_i] = tw_lo + tw_i
+      let tw_i = tw_i + 1
+    end
+    let tw_pass = tw_pass + 1
+  end
+  end
+end
+if tw_search eq 0
+  let tw_hold = tw_codes[tw_n - 1]
+else
+  let tw_hold = code8
+  echo "trim_windows: code8 $&code8 f8_mhz $&f8_mhz after $&tw_pass passes"
+end
+* ---- leave the pins at code8 (list mode: the last code), at the level the bench runs at ----
+let tw_p = vector(2)
+let tw_p[1] = tw_vset * (floor(tw_hold / 1) - 2 * floor(tw_hold / 2))
+alter @vtrim0[pwl] = tw_p
+let tw_p[1] = tw_vset * (floor(tw_hold / 2) - 2 * floor(tw_hold / 4))
+alter @vtrim1[pwl] = tw_p
+let tw_p[1] = tw_vset * (floor(tw_hold / 4) - 2 * floor(tw_hold / 8))
+alter @vtrim2[pwl] = tw_p
+let tw_p[1] = tw_vset * (floor(tw_hold / 8) - 2 * floor(tw_hold / 16))
+alter @vtrim3[pwl] = tw_p
+let tw_p[1] = tw_vset * (floor(tw_hold / 16) - 2 * floor(tw_hold / 32))
+alter @vtrim4[pwl] = tw_p
+let tw_p[1] = tw_vset * (floor(tw_hold / 32) - 2 * floor(tw_hold / 64))
+alter @vtrim5[pwl] = tw_p
+.endc

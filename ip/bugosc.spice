@@ -1,0 +1,48 @@
+* bugosc: top of the macro, an 8.00 MHz trimmed current-starved ring oscillator with power-down
+* and a qualified, glitch-free wake-up. Hand-written.
+* Ports: vdda vssa vddd en trim0..trim5 clk_out clk_ok.  vddd is the logic supply (equal to vdda).
+* Two subcircuits: bugosc_analog (reference, core, decaps, restorer: what the analog benches run,
+* with its port pairs idac/vbp and ring_in/ring_out still apart), and bugosc (the macro: the
+* analog part with its pairs joined, the kit inverter on en, the wake-up qualifier run in d_cosim,
+* the kit clock gates and buffers, the output buffer).
+* The qualifier's model card (d_cosim, a Verilated library built by make) is given by the bench:
+*   .model bugosc_qual_cosim d_cosim(simulation="<build>/cosim/bugosc_qual_cosim.so")
+
+.subckt bugosc_analog vdda vssa pd trim0 trim1 trim2 trim3 trim4 trim5 idac vbp vbn ring_in
++ ring_out clk_ring bias_ok
+Xref vdda vssa pd iref bugosc_ref
+Xcore vdda vssa pd iref trim0 trim1 trim2 trim3 trim4 trim5 idac vbp vbn ring_in ring_out bias_ok
++ bugosc_core
+Xdecap vdda vssa vbp vbn bugosc_decap
+Xrest vdda vssa pd vbp vbn ring_out clk_ring bugosc_restore
+Cw_iref iref vssa 5f   $ wire load estimate: reference to mirror, about 50 um of metal 1
+.ends bugosc_analog
+
+.subckt bugosc vdda vssa vddd en trim0 trim1 trim2 trim3 trim4 trim5 clk_out clk_ok
+* enable through the kit inverter (1 = run)
+Xenb en vssa vssa vddd vddd en_b sky130_fd_sc_hd__inv_1
+* analog part: idac joined to the vbp diode, the ring closed
+Xan vdda vssa pd trim0 trim1 trim2 trim3 trim4 trim5 vbp vbp vbn ring ring clk_ring bias_ok
++ bugosc_analog
+* wake-up qualifier (rtl/bugosc_qual.sv) in d_cosim: one input and one output vector, MSB first
+Aadc [clk_ring cnt_clk bias_ok en_b] [d_clk d_cnt d_bok d_enb] bugosc_adc
+Aqual [d_clk d_cnt d_bok d_enb] [d_gate d_ok d_pd d_cnten] bugosc_qual_cosim
+Adac [d_gate d_ok d_pd d_cnten] [gate_en_q clk_ok_q pd_q cnt_en_q] bugosc_dac
+* its outputs drive the analog world through kit buffers, as its flops would
+Xbgate gate_en_q vssa vssa vddd vddd gate_en sky130_fd_sc_hd__buf_1
+Xbok clk_ok_q vssa vssa vddd vddd clk_ok sky130_fd_sc_hd__buf_1
+Xbpd pd_q vssa vssa vddd vddd pd sky130_fd_sc_hd__buf_1
+Xbcnt cnt_en_q vssa vssa vddd vddd cnt_en sky130_fd_sc_hd__buf_1
+* the qualifier's own clock gate (stops its counter after the count) and the output clock gate
+Xcgcnt clk_ring cnt_en vssa vssa vddd vddd cnt_clk sky130_fd_sc_hd__dlclkp_1
+Xcgout clk_ring gate_en vssa vssa vddd vddd gclk sky130_fd_sc_hd__dlclkp_1
+Xob vdda vssa gclk clk_out bugosc_outbuf
+* the qualifier's flops load the clocks (estimate: Liberty CLK pin capacitance of dfrtp_1,
+* 1.79 fF at tt, times the flops on each clock)
+Cpin_ring clk_ring vssa 9f   $ estimate: 5 flops on clk_ring (synchroniser 2, gate_en, clk_ok, pd_q)
+Cpin_cnt cnt_clk vssa 9f    $ estimate: 5 counter flops on cnt_clk
+.model bugosc_adc adc_bridge(in_low={0.45*vddd} in_high={0.55*vddd} rise_delay=1e-12
++ fall_delay=1e-12)
+.model bugosc_dac dac_bridge(out_low=0 out_high={vddd} out_undef={0.5*vddd} input_load=1e-15
++ t_rise=100p t_fall=100p)
+.ends bugosc
