@@ -11,7 +11,7 @@ all: cosim ip/bugosc_core.spice
 
 # The core netlist is typed out by its generator (committed beside it).
 ip/bugosc_core.spice: tools/gen_core.py
-	$(PYTHON) tools/gen_core.py > $@.tmp && mv $@.tmp $@
+	$(PYTHON) tools/gen_core.py $@.tmp && mv $@.tmp $@
 
 include rtl/cosim.mk
 

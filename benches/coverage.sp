@@ -28,12 +28,13 @@ Xan vdda 0 pd trim0 trim1 trim2 trim3 trim4 trim5 vbp vbp vbn ring ring clk_ring
 * clk_ring's load in the macro: two kit dlclkp_1 (gates closed) and the qualifier's flops
 Xcg1 clk_ring 0 0 0 vdda vdda g1 sky130_fd_sc_hd__dlclkp_1
 Xcg2 clk_ring 0 0 0 vdda vdda g2 sky130_fd_sc_hd__dlclkp_1
-Cpin clk_ring 0 9f   $ estimate: 5 flops' CLK pins (Liberty, 1.79 fF each)
+Cpin clk_ring 0 12.5f   $ estimate: the qualifier's 7 flops' CLK pins (Liberty, 1.79 fF each)
 .control
 set num_threads=1
 set tw_clk = clk_ring
 let tw_run = 3u
-let tw_win = 1.5u
+let tw_settle = 2.5u
+let tw_meas = 1u
 let tw_vhi = @vsupa[dc]
 let tw_vset = tw_vhi
 let tw_search = 0

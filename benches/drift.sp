@@ -28,15 +28,38 @@ Xan vdda 0 pd trim0 trim1 trim2 trim3 trim4 trim5 idac vbp vbn ring ring clk_rin
 + bugosc_analog
 Xcg1 clk_ring 0 0 0 vdda vdda g1 sky130_fd_sc_hd__dlclkp_1
 Xcg2 clk_ring 0 0 0 vdda vdda g2 sky130_fd_sc_hd__dlclkp_1
-Cpin clk_ring 0 9f   $ estimate: 5 flops' CLK pins (Liberty, 1.79 fF each)
+Cpin clk_ring 0 12.5f   $ estimate: the qualifier's 7 flops' CLK pins (Liberty, 1.79 fF each)
 .control
 set num_threads=1
+* results that outlive their transient live in the constants plot: made here, before any run
+let code_8mhz = -1
+let f_nom = 0
+let dev_nom = 0
+let f_lo_cold = 0
+let f_lo_hot = 0
+let f_hi_cold = 0
+let f_hi_hot = 0
+let i_lo_cold = 0
+let i_lo_hot = 0
+let i_hi_cold = 0
+let i_hi_hot = 0
+let fi_lo_cold = 0
+let fi_lo_hot = 0
+let fi_hi_cold = 0
+let fi_hi_hot = 0
+let dev_lo_cold = 0
+let dev_lo_hot = 0
+let dev_hi_cold = 0
+let dev_hi_hot = 0
+let i_ua = 0
+save v(clk_ring) i(vam)
 * the 8 MHz code is defined at 27 C and 1.8 V
 alter @vsupa[dc] = 1.8
 option temp=27
 set tw_clk = clk_ring
 let tw_run = 3u
-let tw_win = 1.2u
+let tw_settle = 2.5u
+let tw_meas = 1u
 let tw_vhi = 1.8
 let tw_vset = 1.8
 let tw_search = 1
@@ -55,7 +78,6 @@ alter @vsupa[dc] = 1.62
 option temp=-40
 let tw_search = 0
 let tw_n = 1
-let tw_codes = vector(1)
 let tw_codes[0] = code_8mhz
 let tw_vhi = 1.62
 let tw_vset = 1.62
@@ -63,7 +85,8 @@ let tw_vset = 1.62
 .include trim_windows.ctl
 .control
 let f_lo_cold = tw_f[0] / 1e6
-meas tran i_lo_cold avg i(vam) from=$&tw_ta to=$&tw_tb
+meas tran m_i avg i(vam) from=$&tw_ta to=$&tw_tb
+let i_lo_cold = m_i
 let fi_lo_cold = f_lo_cold / (i_lo_cold * 1e6)
 let dev_lo_cold = 100 * abs(f_lo_cold / 8 - 1)
 .endc
@@ -73,7 +96,6 @@ alter @vsupa[dc] = 1.62
 option temp=85
 let tw_search = 0
 let tw_n = 1
-let tw_codes = vector(1)
 let tw_codes[0] = code_8mhz
 let tw_vhi = 1.62
 let tw_vset = 1.62
@@ -81,7 +103,8 @@ let tw_vset = 1.62
 .include trim_windows.ctl
 .control
 let f_lo_hot = tw_f[0] / 1e6
-meas tran i_lo_hot avg i(vam) from=$&tw_ta to=$&tw_tb
+meas tran m_i avg i(vam) from=$&tw_ta to=$&tw_tb
+let i_lo_hot = m_i
 let fi_lo_hot = f_lo_hot / (i_lo_hot * 1e6)
 let dev_lo_hot = 100 * abs(f_lo_hot / 8 - 1)
 .endc
@@ -91,7 +114,6 @@ alter @vsupa[dc] = 1.98
 option temp=-40
 let tw_search = 0
 let tw_n = 1
-let tw_codes = vector(1)
 let tw_codes[0] = code_8mhz
 let tw_vhi = 1.98
 let tw_vset = 1.98
@@ -99,7 +121,8 @@ let tw_vset = 1.98
 .include trim_windows.ctl
 .control
 let f_hi_cold = tw_f[0] / 1e6
-meas tran i_hi_cold avg i(vam) from=$&tw_ta to=$&tw_tb
+meas tran m_i avg i(vam) from=$&tw_ta to=$&tw_tb
+let i_hi_cold = m_i
 let fi_hi_cold = f_hi_cold / (i_hi_cold * 1e6)
 let dev_hi_cold = 100 * abs(f_hi_cold / 8 - 1)
 .endc
@@ -109,7 +132,6 @@ alter @vsupa[dc] = 1.98
 option temp=85
 let tw_search = 0
 let tw_n = 1
-let tw_codes = vector(1)
 let tw_codes[0] = code_8mhz
 let tw_vhi = 1.98
 let tw_vset = 1.98
@@ -117,7 +139,8 @@ let tw_vset = 1.98
 .include trim_windows.ctl
 .control
 let f_hi_hot = tw_f[0] / 1e6
-meas tran i_hi_hot avg i(vam) from=$&tw_ta to=$&tw_tb
+meas tran m_i avg i(vam) from=$&tw_ta to=$&tw_tb
+let i_hi_hot = m_i
 let fi_hi_hot = f_hi_hot / (i_hi_hot * 1e6)
 let dev_hi_hot = 100 * abs(f_hi_hot / 8 - 1)
 .endc

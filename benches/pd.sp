@@ -8,7 +8,7 @@ pd: power-down current on the analog supply after running at code 63
 * Also printed: the mean over 0.5-0.6 us after en falls, the vddd current over 2-3 us, and
 * clk_ok and clk_out after 3 us (both must sit low: out_parked = 1).
 .include ../ip/bugosc.spice
-.model bugosc_qual_cosim d_cosim(simulation="$ROOT/build/cosim/bugosc_qual_cosim.so")
+.model bugosc_qual_cosim d_cosim(simulation="$ROOT/build/cosim/bugosc_qual_cosim.so" delay=300p)
 Vsupa vdda 0 {vdd}
 Vsupd vddd 0 {vddd}
 Ven en_s 0 pwl(0 0 0.2u 0 0.2001u {vddd} 7u {vddd} 7.0001u 0)

@@ -33,33 +33,44 @@ Xan vdda 0 pd trim0 trim1 trim2 trim3 trim4 trim5 idac vbp vbn ring ring clk_rin
 + bugosc_analog
 Xcg1 clk_ring 0 0 0 vdda vdda g1 sky130_fd_sc_hd__dlclkp_1
 Xcg2 clk_ring 0 0 0 vdda vdda g2 sky130_fd_sc_hd__dlclkp_1
-Cpin clk_ring 0 9f   $ estimate: 5 flops' CLK pins (Liberty, 1.79 fF each)
+Cpin clk_ring 0 12.5f   $ estimate: the qualifier's 7 flops' CLK pins (Liberty, 1.79 fF each)
 .control
 set num_threads=1
+* results that outlive their transient live in the constants plot: made here, before any run
+let enable_us = -1
+let ramp_us = -1
+let i_set_en = 0
+let i_set_ramp = 0
+let over_en_pct = 0
+let code_8mhz = -1
+save v(clk_ring) i(vam)
 let v_corner = @vsupa[dc]
 set t_corner = $temp
 alter @vsupa[dc] = 1.8
 option temp=27
 set tw_clk = clk_ring
 let tw_run = 3u
-let tw_win = 1.2u
+let tw_settle = 2.5u
+let tw_meas = 1u
 let tw_vhi = 1.8
 let tw_vset = v_corner
 let tw_search = 1
 .endc
 .include trim_windows.ctl
 .control
-echo "code_8mhz = $&code8"
+let code_8mhz = code8
+echo "code_8mhz = $&code_8mhz"
 alter @vsupa[dc] = v_corner
 option temp=$t_corner
 * ---- case 1: from power-down, enable at 100 ns ----
-tran 0.5n 12u
-meas tran i_set_en avg i(vam) from=10u to=12u
-let dev = abs(i(vam) / i_set_en - 1)
-meas tran t_en when dev=0.02 cross=last
-let enable_us = (t_en - 100n) * 1e6
-meas tran i_max_en max i(vam) from=100n to=12u
-let over_en_pct = 100 * (i_max_en / i_set_en - 1)
+tran 1n 12u
+meas tran m_set avg i(vam) from=10u to=12u
+let i_set_en = m_set
+let dev = abs(i(vam) / m_set - 1)
+meas tran m_t when dev=0.02 cross=last
+let enable_us = (m_t - 100n) * 1e6
+meas tran m_max max i(vam) from=100n to=12u
+let over_en_pct = 100 * (m_max / m_set - 1)
 * ---- case 2: supply ramp 0 to the corner's supply in 10 us, enable high throughout ----
 alter @vsupa[dc] = 0
 let rp = vector(4)
@@ -72,11 +83,12 @@ let pp = vector(2)
 let pp[0] = 0
 let pp[1] = 0
 alter @vpd[pwl] = pp
-tran 0.5n 22u
-meas tran i_set_ramp avg i(vam) from=20u to=22u
-let dev = abs(i(vam) / i_set_ramp - 1)
-meas tran t_ramp when dev=0.02 cross=last
-let ramp_us = (t_ramp - 10u) * 1e6
+tran 1n 22u
+meas tran m_set avg i(vam) from=20u to=22u
+let i_set_ramp = m_set
+let dev = abs(i(vam) / m_set - 1)
+meas tran m_t when dev=0.02 cross=last
+let ramp_us = (m_t - 10u) * 1e6
 * inside the band already when the ramp ends: zero time to settle
 if ramp_us lt 0
   let ramp_us = 0

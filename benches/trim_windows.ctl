@@ -1,12 +1,14 @@
 * trim_windows.ctl: runs trim codes one after another, each in its own window of one transient,
 * measures the ring frequency in each window, and (in search mode) finds the 8 MHz code, the
 * trim code whose frequency is nearest 8.00 MHz. Hand-written. A bench includes it between two of
-* its control blocks. One transient serves several codes, since a code step settles in tens of
-* ns while a start-up takes microseconds.
+* its control blocks. One transient serves several codes: a start-up takes microseconds, and so
+* does the gate line's recovery after a code step (each unit's switch moves charge on it).
 * The bench sets, before it:
 *   set tw_clk = NODE     the ring clock, for example clk_ring or xdut.clk_ring
-*   let tw_run = T        time at which the circuit runs settled at the first code (s)
-*   let tw_win = T        one code window (s): the first quarter settles, the rest is measured
+*   let tw_run = T        settling time of the first window, from t = 0 (start-up) (s)
+*   let tw_settle = T     settling time after each code step (s)
+*   let tw_meas = T       measuring time of a window (s): the frequency is the mean over the
+*                         whole periods that fit in it
 *   let tw_vhi = V        trim high level during the windows (the supply); the clock is read at
 *                         half of it
 *   let tw_vset = V       trim high level left on the pins afterwards
@@ -14,33 +16,50 @@
 *                         and their count in tw_n
 * and drives the trim pins from PWL sources vtrim0 .. vtrim5 (through their source resistance).
 * Search mode: the bench first sets the circuit to 27 C and 1.8 V, where the code is defined (at
-* the corner's process, R and C). Pass 1 runs codes 0 and 63; f is close to linear in
-* (32 + code), so the crossing of 8.00 MHz is estimated from them; pass 2 runs five codes around
-* it. If the nearest of those is at the edge of the five (and not 0 or 63), a further pass runs
-* five codes around the secant's estimate from that pass; still at an edge after five passes is an
-* error. It leaves code8 (the 8 MHz code), f8_mhz (its frequency), tw_f0_mhz, tw_f63_mhz, and the
-* trim pins held at code8.
+* the corner's process, R and C). Pass 0 runs code 24 alone; the design's law f ~ (32 + code)
+* gives a first estimate of the crossing of 8.00 MHz; the next pass runs five codes around it.
+* If the nearest of those is at the edge of the five (and not 0 or 63), a further pass runs five
+* codes around the secant's estimate from that pass; still at an edge after five passes is an
+* error. It leaves code8 (the 8 MHz code), f8_mhz (its frequency) and the pins at code8.
 * List mode: it leaves tw_f (Hz, one a code) and the pins at the last code.
-* A window whose frequency can't be measured stops the run with an error (a check that can't
-* run fails).
+* Either way it leaves tw_ta and tw_tb, the measuring interval of the last window, and the last
+* transient as the current plot. A window whose frequency can't be measured stops the run with
+* an error (a check that can't run fails).
+* Vectors that must outlive a transient live in the constants plot, so they are made there first.
 .control
+setplot const
 let tw_target = 8.0e6
 let tw_th = tw_vhi / 2
 let tw_f = vector(8)
-if tw_search eq 1
-  let tw_codes = vector(8)
-  let tw_n = 2
-  let tw_codes[0] = 0
-  let tw_codes[1] = 63
-end
+let tw_t0 = vector(8)
+let tw_a = vector(8)
+let tw_b = vector(8)
 let tw_pass = 0
 let tw_done = 0
+let tw_centre = 0
+let tw_hold = 0
+let tw_ta = 0
+let tw_tb = 0
 if tw_search eq 1
+  let tw_codes = vector(8)
+  let tw_n = 1
+  let tw_codes[0] = 24
   let code8 = -1
   let f8_mhz = -1
 end
 while tw_done eq 0
-  * ---- build the trim PWLs for this pass: window i from tw_run + i tw_win ----
+  * ---- window times: a code applies from tw_t0, is measured from tw_a to tw_b ----
+  let tw_t0[0] = 0
+  let tw_a[0] = tw_run
+  let tw_b[0] = tw_run + tw_meas
+  let tw_i = 1
+  while tw_i lt tw_n
+    let tw_t0[tw_i] = tw_b[tw_i - 1]
+    let tw_a[tw_i] = tw_t0[tw_i] + tw_settle
+    let tw_b[tw_i] = tw_a[tw_i] + tw_meas
+    let tw_i = tw_i + 1
+  end
+  * ---- the trim PWLs for this pass ----
   let tw_npts = 2 + 4 * (tw_n - 1)
   let tw_k = 0
   while tw_k lt 6
@@ -50,7 +69,7 @@ while tw_done eq 0
     let tw_p[1] = tw_vhi * (floor(tw_c0 / 2^tw_k) - 2 * floor(tw_c0 / 2^(tw_k + 1)))
     let tw_i = 1
     while tw_i lt tw_n
-      let tw_ti = tw_run + tw_i * tw_win
+      let tw_ti = tw_t0[tw_i]
       let tw_ca = tw_codes[tw_i - 1]
       let tw_cb = tw_codes[tw_i]
       let tw_j = 2 + 4 * (tw_i - 1)
@@ -81,14 +100,13 @@ while tw_done eq 0
     end
     let tw_k = tw_k + 1
   end
-  let tw_stop = tw_run + tw_n * tw_win
-  tran 0.5n $&tw_stop
-  * ---- frequency in each window: first rise after the settling quarter, then as many whole
-  * ---- periods as fit before the window ends
+  let tw_stop = tw_b[tw_n - 1]
+  tran 1n $&tw_stop
+  * ---- frequency in each window: the first rise in it, then as many whole periods as fit ----
   let tw_i = 0
   while tw_i lt tw_n
-    let tw_ta = tw_run + tw_i * tw_win + tw_win / 4
-    let tw_tb = tw_run + (tw_i + 1) * tw_win
+    let tw_ta = tw_a[tw_i]
+    let tw_tb = tw_b[tw_i]
     let tw_r1 = -1
     let tw_r2 = -1
     meas tran tw_r1 when v($tw_clk)=$&tw_th rise=1 from=$&tw_ta to=$&tw_tb
@@ -120,10 +138,8 @@ while tw_done eq 0
     let tw_done = 1
   else
   if tw_pass eq 0
-    let tw_f0_mhz = tw_f[0] / 1e6
-    let tw_f63_mhz = tw_f[1] / 1e6
-    let tw_est = floor(63 * (tw_target - tw_f[0]) / (tw_f[1] - tw_f[0]) + 0.5)
-    let tw_centre = tw_est
+    * f ~ (32 + code): the code for 8.00 MHz from code 24 alone
+    let tw_centre = floor(56 * tw_target / tw_f[0] - 32 + 0.5)
   else
     * nearest of this pass; ties go to the lower code
     let tw_best = 0

@@ -6,7 +6,8 @@
 * analog part with its pairs joined, the kit inverter on en, the wake-up qualifier run in d_cosim,
 * the kit clock gates and buffers, the output buffer).
 * The qualifier's model card (d_cosim, a Verilated library built by make) is given by the bench:
-*   .model bugosc_qual_cosim d_cosim(simulation="<build>/cosim/bugosc_qual_cosim.so")
+*   .model bugosc_qual_cosim d_cosim(simulation="<build>/cosim/bugosc_qual_cosim.so" delay=300p)
+* (300 ps stands in for a dfrtp_1's clock-to-Q at tt: Verilated flops have none).
 
 .subckt bugosc_analog vdda vssa pd trim0 trim1 trim2 trim3 trim4 trim5 idac vbp vbn ring_in
 + ring_out clk_ring bias_ok
@@ -39,10 +40,12 @@ Xcgout clk_ring gate_en vssa vssa vddd vddd gclk sky130_fd_sc_hd__dlclkp_1
 Xob vdda vssa gclk clk_out bugosc_outbuf
 * the qualifier's flops load the clocks (estimate: Liberty CLK pin capacitance of dfrtp_1,
 * 1.79 fF at tt, times the flops on each clock)
-Cpin_ring clk_ring vssa 9f   $ estimate: 5 flops on clk_ring (synchroniser 2, gate_en, clk_ok, pd_q)
-Cpin_cnt cnt_clk vssa 9f    $ estimate: 5 counter flops on cnt_clk
-.model bugosc_adc adc_bridge(in_low={0.45*vddd} in_high={0.55*vddd} rise_delay=1e-12
-+ fall_delay=1e-12)
-.model bugosc_dac dac_bridge(out_low=0 out_high={vddd} out_undef={0.5*vddd} input_load=1e-15
-+ t_rise=100p t_fall=100p)
+* estimate: 7 flops on clk_ring (s1, run_s, s1_ok, run_gen, cnt_en, open_q, pd_q)
+Cpin_ring clk_ring vssa 12.5f
+* estimate: 6 flops on cnt_clk (5 counter bits, cnt_gen)
+Cpin_cnt cnt_clk vssa 10.7f
+.model bugosc_adc adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=50p
++ fall_delay=50p)
+.model bugosc_dac dac_bridge(out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=100p
++ t_fall=100p)
 .ends bugosc

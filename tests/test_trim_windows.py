@@ -62,11 +62,11 @@ def test_nearest_below_and_above(tmp_path):
 
 
 def test_bowed_curve_recentres(tmp_path):
-    # A strong bow puts the linear estimate from codes 0 and 63 several codes off; the search
-    # must walk to the true nearest code.
+    # A strong bow puts the estimate from code 24 and the law f ~ (32 + code) several codes
+    # off; the search must walk to the true nearest code.
     f0, df, df2 = 4.0e6, 0.02e6, 1.4e3
     want = nearest(f0, df, df2)
-    est = round(63 * (8e6 - f0) / ((f0 + df * 63 + df2 * 63 * 63) - f0))
+    est = round(56 * 8e6 / (f0 + df * 24 + df2 * 24 * 24) - 32)
     assert abs(est - want) > 2          # the case really needs a recentring pass
     rc, code, _, out = run_case(tmp_path, f0, df, df2)
     assert rc == 0, out

@@ -18,8 +18,8 @@ N_IN = 20               # input diode units
 N_BASE = 32             # base leg units
 N_SENSE = 4             # bias_ok sense units
 PU = (0.42, 15.0, 10)   # bias_ok pull-up string: W, L, count
-PRE = (1.0, 1.0)        # start-up precharge PMOS pair W/L
-PDIODE = (4.0, 4.0)     # vbp diode, vbn-leg PMOS and PMOS starve devices
+PRE = (4.0, 1.0)     # start-up precharge PMOS pair W/L
+PDIODE = (8.0, 2.0)     # vbp diode, vbn-leg PMOS and PMOS starve devices
 NDIODE = (8.0, 10.0)    # vbn diode and NMOS starve devices (80 um2)
 RSWP = (1.0, 0.3)
 RSWN = (0.5, 0.3)
@@ -104,6 +104,9 @@ def build():
         nxt = "sns" if k == PU[2] - 1 else f"pu{k}"
         a(pmos(f"MPU{k}", nxt, "vssa", prev, "vdda", PU[:2]))
         prev = nxt
+    a("* Power-down clamp of sns to vdda: the string's internal nodes recharge in about 0.3 us from both")
+    a("* ends (from the top alone, through 50 nA, it takes some 10 us and shows as power-down current).")
+    a(pmos("MCS", "sns", "pd_b", "vdda", "vdda", SW))
     a("* Squaring inverter, long channel: its crowbar lasts only while sns crosses.")
     a(pmos("MPOK", "bias_ok", "sns", "vdda", "vdda", (0.84, 1.0)))
     a(nmos("MNOK", "bias_ok", "sns", "vssa", "vssa", (0.42, 2.0)))

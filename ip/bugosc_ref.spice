@@ -1,0 +1,82 @@
+* bugosc_ref: constant-gm (beta-multiplier) current reference with start-up leg and power-down.
+* Ports: vdda vssa pd iref.  pd = 0 runs, pd = vdda powers down (from a kit buf_1 on vdda).
+* I2*R = Ut*ln(K) in weak inversion (bulk at vssa, so n cancels), K = 8 as a current-density
+* ratio: 8 units of M2 at I2 against 3 units of M1 at I1 = 3*I2.  iref = 2*I2, about 1.0 uA at
+* tt, 27 C (I2*R = 65 mV there, 1.22*Ut*ln 8: moderate-inversion excess).  iref ~ T/R(T).
+* Branches I1 = 1.49, I2 = 0.50, iref = 0.98 uA: 2.97 uA in all at tt.  The 3:1 split puts the
+* larger current on the diode that drives the pair's gate line (gm/C), for the 0.6 us start-up.
+* Hand-written. Wire loads (Cw_*) are estimates and go once the block is drawn.
+.subckt bugosc_ref vdda vssa pd iref
+
+* ---- NMOS pair, unit 18/2 (36 um2) ----
+* M1, diode: 3 units, W/L = 27 at I1 = 1.5 uA: inversion coefficient 0.09 at tt; 108 um2 for flicker
+XMN1_0 ng ng vssa vssa sky130_fd_pr__nfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMN1_1 ng ng vssa vssa sky130_fd_pr__nfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMN1_2 ng ng vssa vssa sky130_fd_pr__nfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* M2: 8 units at I2 = I1/3: current density 1/8 of M1's (K = 8); 288 um2
+XMN2_0 nb ng ns vssa sky130_fd_pr__nfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMN2_1 nb ng ns vssa sky130_fd_pr__nfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMN2_2 nb ng ns vssa sky130_fd_pr__nfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMN2_3 nb ng ns vssa sky130_fd_pr__nfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMN2_4 nb ng ns vssa sky130_fd_pr__nfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMN2_5 nb ng ns vssa sky130_fd_pr__nfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMN2_6 nb ng ns vssa sky130_fd_pr__nfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMN2_7 nb ng ns vssa sky130_fd_pr__nfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* Cascode on M2: holds M2's drain (nb) at 0.19-0.30 V whatever vdda does (L=2 DIBL alone
+* moved iref 3.8 % over 1.62-1.98 V).  56/1 keeps its VGS below M1's even at nA currents, so
+* M2 never sits in triode on the way up (a smaller cascode gave a stable 0.13 uA state).
+XMN2C pg nc nb vssa sky130_fd_pr__nfet_01v8 w=56 l=1 ad=16.24 as=16.24 pd=112.6 ps=112.6
+* R = 132 kohm at tt: 406 squares of res_high_po at w = 0.69 um, sets I2 = 0.50 uA
+XR1 ns vssa vssa sky130_fd_pr__res_high_po w=0.69 l=280
+* Rn = 170 kohm at tt: cascode gate nc = ng + I1*Rn, 0.19 V (ss_cold) to 0.31 V (ff_hot) above ng
+XRN nc ng vssa sky130_fd_pr__res_high_po w=0.69 l=360
+* 0.63 pF on nc (pfet in accumulation, well at vssa): without it the cascode's follower action
+* on nb closes a positive loop through pg, |T| reaches 1.15 near 2.5 MHz at ss_cold (7.5x
+* peaking); with it |T| never exceeds its DC value of 0.38
+XMCG vssa nc vssa vssa sky130_fd_pr__pfet_01v8 w=9 l=9 ad=2.61 as=2.61 pd=18.58 ps=18.58
+
+* ---- PMOS mirror, unit 5/2 at 0.5 uA ----
+* Few small units keep the pg line light (0.26 pF) for the start-up; 12 units of the same
+* size cut iref's 1 kHz noise 15 % but start 0.1 us slower at 1.98 V, -40 C.
+* M4 diode: 1 unit (I2)
+XMP4_0 pg pg vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* M3: 3 units into nc (I1 = 3*I2)
+XMP3_0 nc pg vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP3_1 nc pg vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP3_2 nc pg vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* M5: 2 units, iref = 2*I2
+XMP5_0 po pg vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP5_1 po pg vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Output switch, gate s: open in power-down (cuts the iref branch) and during the start-up
+* kick (no 10 uA spike into the core's gate line).  Closed, its gate at vssa, it sits near
+* threshold (0.56 V drop) and shields M5 from the load swing; M5 keeps 0.41 V at ss_cold
+XMSO iref s po vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- Start-up: draws nothing once running (s = 0; MSI below threshold, 13 pA at ff_hot) ----
+* s: preset to vdda in power-down (MPRE), coupled up by a supply ramp (MCC, 0.28 pF),
+* cleared by MS2 once ng nears its running level (40/1: wide, so the kick ends on time)
+XMPRE s pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCC s vdda s vssa sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMS2 s ng vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Kick while s is high: MSTP pulls pg (a few uA), MST charges ng from vdda,
+* MSH ties nc to ng so that M3's surge goes into the gate line instead of overcharging nc
+XMSTP pg s sa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSWN sa pdb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMST sd s ng vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSW sd pd vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSH nc s ng vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Static guarantee (no dead operating point): diode pg -> nc conducts only while
+* pg - nc > VT, i.e. with the reference off; running, pg - nc is -0.30 V (ss_cold) to +0.26 V (ff_hot)
+XMSI pg pg si vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSWI si pdb nc vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- Power-down: gate lines to their rails; every path into them opened by pd/pdb ----
+XMCN ng pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCP pg pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pdb inverter, long channel for low leakage
+XMIP pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMIN pdb pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+Cw_ng ng vssa 10f   $ wire load estimate: gate line across the 11 pair units, about 100 um
+Cw_pg pg vssa 5f    $ wire load estimate: PMOS gate line over 6 units, about 50 um
+.ends bugosc_ref
