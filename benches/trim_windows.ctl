@@ -17,10 +17,10 @@
 * and drives the trim pins from PWL sources vtrim0 .. vtrim5 (through their source resistance).
 * Search mode: the bench first sets the circuit to 27 C and 1.8 V, where the code is defined (at
 * the corner's process, R and C). Pass 0 runs code 24 alone; the design's law f ~ (32 + code)
-* gives a first estimate of the crossing of 8.00 MHz; the next pass runs five codes around it.
-* If the nearest of those is at the edge of the five (and not 0 or 63), a further pass runs five
-* codes around the secant's estimate from that pass; still at an edge after five passes is an
-* error. It leaves code8 (the 8 MHz code), f8_mhz (its frequency) and the pins at code8.
+* gives a first estimate of the crossing of 8.00 MHz (within a code when the law holds); the next
+* pass runs that code and its two neighbours. If the nearest of those is at the edge of the three
+* (and not 0 or 63), a further pass runs three codes around the secant's estimate from that pass;
+* still at an edge after five passes is an error. It leaves code8 (the 8 MHz code), f8_mhz (its frequency) and the pins at code8.
 * List mode: it leaves tw_f (Hz, one a code) and the pins at the last code.
 * Either way it leaves tw_ta and tw_tb, the measuring interval of the last window, and the last
 * transient as the current plot. A window whose frequency can't be measured stops the run with
@@ -156,7 +156,7 @@ while tw_done eq 0
     let tw_edge_hi = (tw_best eq tw_n - 1) and (code8 lt 63)
     if tw_edge_lo or tw_edge_hi
       if tw_pass ge 5
-        echo "trim_windows: error: still at the edge of its window after 5 passes (code $&code8)"
+        echo "trim_windows: error: still at the edge of its codes after 5 passes (code $&code8)"
         quit 1
       end
       * secant through this pass's end codes, from the nearest code
@@ -167,17 +167,17 @@ while tw_done eq 0
     end
   end
   if tw_done eq 0
-    * five codes around the centre, inside 0..63
-    let tw_lo = tw_centre - 2
+    * three codes around the centre, inside 0..63
+    let tw_lo = tw_centre - 1
     if tw_lo lt 0
       let tw_lo = 0
     end
-    if tw_lo gt 59
-      let tw_lo = 59
+    if tw_lo gt 61
+      let tw_lo = 61
     end
-    let tw_n = 5
+    let tw_n = 3
     let tw_i = 0
-    while tw_i lt 5
+    while tw_i lt 3
       let tw_codes[tw_i] = tw_lo + tw_i
       let tw_i = tw_i + 1
     end

@@ -15,13 +15,15 @@ XMAPS psa vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 
 XMAPW inner in psa vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMANW inner in nsa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMANS nsa vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* minimum inverter: 2.8 uA into about 4 fF swings inner in about 1.5 ns, so its crowbar
+* PMOS at L = 0.35 (W grown to keep the drive): an off pfet_01v8 at L = 0.15 leaks 57 nA/um at
+* ff, 85 C, and the output PMOS is off in power-down.
+* small inverter: 2.8 uA into about 4 fF swings inner in about 1.5 ns, so its crowbar
 * (about 40 uA peak for a third of that) costs about 0.3 uA at 8 MHz
 XMBN mid inner vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMBP mid inner vdda vdda sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMBP mid inner vdda vdda sky130_fd_pr__pfet_01v8 w=1.3 l=0.35 ad=0.377 as=0.377 pd=3.18 ps=3.18
 * output inverter, x2: 20 fF with edges of about 0.3 ns, sharp for the clock gates' latches
 XMCN out mid vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMCP out mid vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMCP out mid vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * power-down clamps: inner and input to vssa (long enough to leak little, strong enough to win
 * against a floating node)
 XMKI inner pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
