@@ -1,7 +1,7 @@
 # bugosc: build everything from source, then test and sign off.
 #   make        the Verilated qualifier for ngspice's d_cosim, the generated core netlist
 #   make test   the measurement code's tests, then `signoff run` on each configuration in signoff/,
-#               then the pending list
+#               then the pending list (printed whatever the verdicts; the exit status is the worst)
 PYTHON ?= python3
 PYTEST ?= $(PYTHON) -m pytest
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -15,13 +15,18 @@ ip/bugosc_core.spice: tools/gen_core.py
 
 include rtl/cosim.mk
 
-test: all pytest signoff pending
+test: all
+	@st=0; \
+	$(PYTEST) -q tests || st=1; \
+	for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || st=1; done; \
+	echo "== signoff/pending (open items)"; cat signoff/pending; \
+	exit $$st
 
 pytest:
 	$(PYTEST) -q tests
 
 signoff: all
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@st=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || st=1; done; exit $$st
 
 pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending

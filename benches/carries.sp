@@ -2,8 +2,9 @@ carries: ring frequency across the major carries 15-16, 31-32 and 47-48
 * Rows step_carries (carries.max_step_pct <= 3.5) and monotonic_carries (carries.min_step_pct
 * >= 0), 10 mismatch samples at each corner, at the corner's supply and temperature.
 * Circuit as in coverage.sp: bugosc_analog, loop closed, clk_ring loaded as in the macro.
-* Measured: the six codes in six windows of one transient (trim_windows.ctl, list mode), each the
-* mean frequency over its whole periods; step = f(upper) / f(lower) - 1 at each carry.
+* Measured: the six codes, each from its own start-up out of power-down (trim_windows.ctl, list
+* mode), the mean frequency over the whole periods in 1 us after 3.5 us; step = f(upper) /
+* f(lower) - 1 at each carry.
 .include ../ip/bugosc.spice
 Vsupa vdda 0 {vdd}
 Vpd pd_s 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
@@ -28,8 +29,7 @@ Cpin clk_ring 0 12.5f   $ estimate: the qualifier's 7 flops' CLK pins (Liberty, 
 .control
 set num_threads=1
 set tw_clk = clk_ring
-let tw_run = 3u
-let tw_settle = 2.5u
+let tw_run = 3.5u
 let tw_meas = 1u
 let tw_vhi = @vsupa[dc]
 let tw_vset = tw_vhi

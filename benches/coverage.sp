@@ -5,8 +5,9 @@ coverage: ring frequency at trim codes 0 and 63, at 27 C and 1.8 V
 * the ring closed; clk_ring loaded by what the macro hangs on it (two kit clock gates' CLK pins
 * and the qualifier's flops, estimated). Power-down is released at 100 ns through 50 ohm with a
 * 100 ps edge; the trim pins are driven through 50 ohm.
-* Measured: from the restorer's output clk_ring, code 0 in one window and code 63 in the next,
-* each the mean frequency over the whole periods that fit after a settling quarter.
+* Measured: on the restorer's output clk_ring, code 0 and code 63 each from its own start-up
+* out of power-down (trim_windows.ctl, list mode): the mean frequency over the whole periods in
+* 1 us after 3.5 us.
 .include ../ip/bugosc.spice
 Vsupa vdda 0 {vdd}
 Vpd pd_s 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
@@ -32,8 +33,7 @@ Cpin clk_ring 0 12.5f   $ estimate: the qualifier's 7 flops' CLK pins (Liberty, 
 .control
 set num_threads=1
 set tw_clk = clk_ring
-let tw_run = 3u
-let tw_settle = 2.5u
+let tw_run = 3.5u
 let tw_meas = 1u
 let tw_vhi = @vsupa[dc]
 let tw_vset = tw_vhi

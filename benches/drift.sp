@@ -2,7 +2,7 @@ drift: frequency over supply and temperature with the 8 MHz code held
 * Row drift (drift.drift_pct <= 40) at each process corner with its resistor and capacitor corner.
 * The 8 MHz code is found at 27 C and 1.8 V (trim_windows.ctl, search mode); then the four
 * corners of the box 1.62-1.98 V by -40-85 C run with that code, each from a start-up out of
-* power-down, the frequency taken over whole periods after 3 us (trim_windows.ctl, list mode).
+* power-down, the frequency taken over whole periods after 3.5 us (trim_windows.ctl, list mode).
 * drift_pct is the largest deviation from 8.00 MHz over the box and the 27 C, 1.8 V point.
 * Also printed (design review R2): f, the mirror current i(vam) and f/i at each box corner.
 * Circuit: bugosc_analog with a 0 V ammeter between the vbp diode and idac, loop closed, clk_ring
@@ -57,8 +57,7 @@ save v(clk_ring) i(vam)
 alter @vsupa[dc] = 1.8
 option temp=27
 set tw_clk = clk_ring
-let tw_run = 3u
-let tw_settle = 2.5u
+let tw_run = 3.5u
 let tw_meas = 1u
 let tw_vhi = 1.8
 let tw_vset = 1.8

@@ -83,8 +83,7 @@ set t_corner = $temp
 alter @vsupa[dc] = 1.8
 option temp=27
 set tw_clk = clk_ring
-let tw_run = 3u
-let tw_settle = 2.5u
+let tw_run = 3.5u
 let tw_meas = 1u
 let tw_vhi = 1.8
 let tw_vset = v_corner

@@ -93,8 +93,7 @@ let q[4] = 0.3u
 let q[5] = 0
 alter @vseth[pwl] = q
 set tw_clk = xdut.clk_ring
-let tw_run = 3u
-let tw_settle = 2.5u
+let tw_run = 3.5u
 let tw_meas = 1u
 let tw_vhi = 1.8
 let tw_vset = v_corner

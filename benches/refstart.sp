@@ -1,8 +1,10 @@
 refstart: start-up of the self-biased reference, seen at the mirror's output current
 * Rows ref_start_enable (refstart.enable_us <= 5) and ref_start_ramp (refstart.ramp_us <= 5), at
 * each corner's process, supply and temperature.
-* Circuit: bugosc_analog (reference, core with its precharge, decaps, restorer, ring running) with
-* a 0 V ammeter between the vbp diode and idac; the gate line starts at 0 V (power-down).
+* Circuit: bugosc_analog (reference, core with its precharge, decaps, restorer) with a 0 V
+* ammeter between the vbp diode and idac; the gate line starts at 0 V (power-down). The ring runs
+* for the trim search and is opened for the start-up cases (its first stage's input held low),
+* so the ammeter reads the mirror's current without the ring's switching ripple on vbp.
 * The 8 MHz code is found first at 27 C and 1.8 V (trim_windows.ctl, search mode), then held.
 * Case 1 (enable): power-down released at 100 ns through 50 ohm, 100 ps edge; enable_us is the
 *   time from that edge to the last exit of i(vam) from a band of +/-2 % around its settled value
@@ -29,8 +31,11 @@ Rt3 t3_s trim3 50
 Rt4 t4_s trim4 50
 Rt5 t5_s trim5 50
 Vam vbp idac 0
-Xan vdda 0 pd trim0 trim1 trim2 trim3 trim4 trim5 idac vbp vbn ring ring clk_ring bias_ok
+Xan vdda 0 pd trim0 trim1 trim2 trim3 trim4 trim5 idac vbp vbn ring_in ring_out clk_ring bias_ok
 + bugosc_analog
+* loop: closed by a wire for the search, opened for the start-up cases
+Rloop ring_out ring_in 1m
+Rdrive ring_in 0 1e12
 Xcg1 clk_ring 0 0 0 vdda vdda g1 sky130_fd_sc_hd__dlclkp_1
 Xcg2 clk_ring 0 0 0 vdda vdda g2 sky130_fd_sc_hd__dlclkp_1
 Cpin clk_ring 0 12.5f   $ estimate: the qualifier's 7 flops' CLK pins (Liberty, 1.79 fF each)
@@ -49,8 +54,7 @@ set t_corner = $temp
 alter @vsupa[dc] = 1.8
 option temp=27
 set tw_clk = clk_ring
-let tw_run = 3u
-let tw_settle = 2.5u
+let tw_run = 3.5u
 let tw_meas = 1u
 let tw_vhi = 1.8
 let tw_vset = v_corner
@@ -62,6 +66,8 @@ let code_8mhz = code8
 echo "code_8mhz = $&code_8mhz"
 alter @vsupa[dc] = v_corner
 option temp=$t_corner
+alter @rloop[resistance] = 1e12
+alter @rdrive[resistance] = 50
 * ---- case 1: from power-down, enable at 100 ns ----
 tran 1n 12u
 meas tran m_set avg i(vam) from=10u to=12u

@@ -1,14 +1,14 @@
-* trim_windows.ctl: runs trim codes one after another, each in its own window of one transient,
-* measures the ring frequency in each window, and (in search mode) finds the 8 MHz code, the
-* trim code whose frequency is nearest 8.00 MHz. Hand-written. A bench includes it between two of
-* its control blocks. One transient serves several codes: a start-up takes microseconds, and so
-* does the gate line's recovery after a code step (each unit's switch moves charge on it).
+* trim_windows.ctl: runs trim codes one after another, each in a transient of its own from power-
+* down, measures the ring frequency of each, and (in search mode) finds the 8 MHz code, the trim
+* code whose frequency is nearest 8.00 MHz. Hand-written. A bench includes it between two of its
+* control blocks. Each code starts from power-down rather than from the previous code: a code
+* step kicks the mirror's gate line (each unit's switch moves charge on it), and its recovery
+* biased a window read 2.5 us after the step by 0.7 % against the steady state.
 * The bench sets, before it:
 *   set tw_clk = NODE     the ring clock, for example clk_ring or xdut.clk_ring
-*   let tw_run = T        settling time of the first window, from t = 0 (start-up) (s)
-*   let tw_settle = T     settling time after each code step (s)
-*   let tw_meas = T       measuring time of a window (s): the frequency is the mean over the
-*                         whole periods that fit in it
+*   let tw_run = T        settling time from t = 0 (the bench's start-up out of power-down) (s)
+*   let tw_meas = T       measuring time after it (s): the frequency is the mean over the whole
+*                         periods that fit in it
 *   let tw_vhi = V        trim high level during the windows (the supply); the clock is read at
 *                         half of it
 *   let tw_vset = V       trim high level left on the pins afterwards
@@ -22,8 +22,9 @@
 * (and not 0 or 63), a further pass runs three codes around the secant's estimate from that pass;
 * still at an edge after five passes is an error. It leaves code8 (the 8 MHz code), f8_mhz (its frequency) and the pins at code8.
 * List mode: it leaves tw_f (Hz, one a code) and the pins at the last code.
-* Either way it leaves tw_ta and tw_tb, the measuring interval of the last window, and the last
-* transient as the current plot. A window whose frequency can't be measured stops the run with
+* The pins' level in the windows is tw_vhi; afterwards tw_vset.
+* Either way it leaves tw_ta and tw_tb, the measuring interval, and the last code's transient as
+* the current plot. A window whose frequency can't be measured stops the run with
 * an error (a check that can't run fails).
 * Vectors that must outlive a transient live in the constants plot, so they are made there first.
 .control
@@ -31,9 +32,6 @@ setplot const
 let tw_target = 8.0e6
 let tw_th = tw_vhi / 2
 let tw_f = vector(8)
-let tw_t0 = vector(8)
-let tw_a = vector(8)
-let tw_b = vector(8)
 let tw_pass = 0
 let tw_done = 0
 let tw_centre = 0
@@ -48,71 +46,33 @@ if tw_search eq 1
   let f8_mhz = -1
 end
 while tw_done eq 0
-  * ---- window times: a code applies from tw_t0, is measured from tw_a to tw_b ----
-  let tw_t0[0] = 0
-  let tw_a[0] = tw_run
-  let tw_b[0] = tw_run + tw_meas
-  let tw_i = 1
-  while tw_i lt tw_n
-    let tw_t0[tw_i] = tw_b[tw_i - 1]
-    let tw_a[tw_i] = tw_t0[tw_i] + tw_settle
-    let tw_b[tw_i] = tw_a[tw_i] + tw_meas
-    let tw_i = tw_i + 1
-  end
-  * ---- the trim PWLs for this pass ----
-  let tw_npts = 2 + 4 * (tw_n - 1)
-  let tw_k = 0
-  while tw_k lt 6
-    let tw_p = vector(tw_npts)
-    let tw_c0 = tw_codes[0]
-    let tw_p[0] = 0
-    let tw_p[1] = tw_vhi * (floor(tw_c0 / 2^tw_k) - 2 * floor(tw_c0 / 2^(tw_k + 1)))
-    let tw_i = 1
-    while tw_i lt tw_n
-      let tw_ti = tw_t0[tw_i]
-      let tw_ca = tw_codes[tw_i - 1]
-      let tw_cb = tw_codes[tw_i]
-      let tw_j = 2 + 4 * (tw_i - 1)
-      let tw_p[tw_j] = tw_ti - 100p
-      let tw_p[tw_j + 1] = tw_vhi * (floor(tw_ca / 2^tw_k) - 2 * floor(tw_ca / 2^(tw_k + 1)))
-      let tw_p[tw_j + 2] = tw_ti
-      let tw_p[tw_j + 3] = tw_vhi * (floor(tw_cb / 2^tw_k) - 2 * floor(tw_cb / 2^(tw_k + 1)))
-      let tw_i = tw_i + 1
-    end
-    * ngspice reads '$&tw_k[' as an index, so each pin is named in full
-    if tw_k eq 0
-      alter @vtrim0[pwl] = tw_p
-    end
-    if tw_k eq 1
-      alter @vtrim1[pwl] = tw_p
-    end
-    if tw_k eq 2
-      alter @vtrim2[pwl] = tw_p
-    end
-    if tw_k eq 3
-      alter @vtrim3[pwl] = tw_p
-    end
-    if tw_k eq 4
-      alter @vtrim4[pwl] = tw_p
-    end
-    if tw_k eq 5
-      alter @vtrim5[pwl] = tw_p
-    end
-    let tw_k = tw_k + 1
-  end
-  let tw_stop = tw_b[tw_n - 1]
-  tran 1n $&tw_stop
-  * ---- frequency in each window: the first rise in it, then as many whole periods as fit ----
   let tw_i = 0
   while tw_i lt tw_n
-    let tw_ta = tw_a[tw_i]
-    let tw_tb = tw_b[tw_i]
+    * ---- one code: the pins held from t = 0, a start-up out of power-down, then measured ----
+    let tw_hold = tw_codes[tw_i]
+    let tw_p = vector(2)
+    let tw_p[1] = tw_vhi * (floor(tw_hold / 1) - 2 * floor(tw_hold / 2))
+    alter @vtrim0[pwl] = tw_p
+    let tw_p[1] = tw_vhi * (floor(tw_hold / 2) - 2 * floor(tw_hold / 4))
+    alter @vtrim1[pwl] = tw_p
+    let tw_p[1] = tw_vhi * (floor(tw_hold / 4) - 2 * floor(tw_hold / 8))
+    alter @vtrim2[pwl] = tw_p
+    let tw_p[1] = tw_vhi * (floor(tw_hold / 8) - 2 * floor(tw_hold / 16))
+    alter @vtrim3[pwl] = tw_p
+    let tw_p[1] = tw_vhi * (floor(tw_hold / 16) - 2 * floor(tw_hold / 32))
+    alter @vtrim4[pwl] = tw_p
+    let tw_p[1] = tw_vhi * (floor(tw_hold / 32) - 2 * floor(tw_hold / 64))
+    alter @vtrim5[pwl] = tw_p
+    let tw_ta = tw_run
+    let tw_tb = tw_run + tw_meas
+    tran 1n $&tw_tb
+    * ---- frequency: the first rise after tw_run, then as many whole periods as fit ----
     let tw_r1 = -1
     let tw_r2 = -1
     meas tran tw_r1 when v($tw_clk)=$&tw_th rise=1 from=$&tw_ta to=$&tw_tb
     meas tran tw_r2 when v($tw_clk)=$&tw_th rise=2 from=$&tw_ta to=$&tw_tb
     if tw_r2 lt 0
-      echo "trim_windows: error: no two clock edges on $tw_clk in window $&tw_i"
+      echo "trim_windows: error: no two clock edges on $tw_clk for code $&tw_hold"
       quit 1
     end
     let tw_np = floor((tw_tb - tw_r1) / (tw_r2 - tw_r1))
@@ -121,16 +81,15 @@ while tw_done eq 0
       let tw_rn = -1
       meas tran tw_rn when v($tw_clk)=$&tw_th rise=$&tw_np from=$&tw_ta to=$&tw_tb
       if tw_rn lt 0
-        echo "trim_windows: error: edge count failed in window $&tw_i"
+        echo "trim_windows: error: edge count failed for code $&tw_hold"
         quit 1
       end
     else
       let tw_np = 2
     end
     let tw_f[tw_i] = (tw_np - 1) / (tw_rn - tw_r1)
-    let tw_cc = tw_codes[tw_i]
     let tw_fm = tw_f[tw_i] / 1e6
-    echo "trim_windows: code $&tw_cc f_mhz $&tw_fm"
+    echo "trim_windows: code $&tw_hold f_mhz $&tw_fm"
     let tw_i = tw_i + 1
   end
   * ---- next pass ----

@@ -1,9 +1,9 @@
 * bugosc_ref: constant-gm (beta-multiplier) current reference with start-up leg and power-down.
 * Ports: vdda vssa pd iref.  pd = 0 runs, pd = vdda powers down (from a kit buf_1 on vdda).
 * I2*R = Ut*ln(K) in weak inversion (bulk at vssa, so n cancels), K = 8 as a current-density
-* ratio: 8 units of M2 at I2 against 3 units of M1 at I1 = 3*I2.  iref = 2*I2, about 1.0 uA at
+* ratio: 8 units of M2 at I2 against 3 units of M1 at I1 = 3*I2.  iref = 4*I2, about 2.0 uA at
 * tt, 27 C (I2*R = 65 mV there, 1.22*Ut*ln 8: moderate-inversion excess).  iref ~ T/R(T).
-* Branches I1 = 1.49, I2 = 0.50, iref = 0.98 uA: 2.97 uA in all at tt.  The 3:1 split puts the
+* Branches I1 = 1.49, I2 = 0.50, iref = 1.97 uA: 3.96 uA in all at tt.  The 3:1 split puts the
 * larger current on the diode that drives the pair's gate line (gm/C), for the 0.6 us start-up.
 * Hand-written. Wire loads (Cw_*) are estimates and go once the block is drawn.
 .subckt bugosc_ref vdda vssa pd iref
@@ -44,13 +44,16 @@ XMP4_0 pg pg vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 
 XMP3_0 nc pg vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMP3_1 nc pg vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMP3_2 nc pg vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* M5: 2 units, iref = 2*I2
+* M5: 4 units, iref = 4*I2 = 2 uA: the core's mirror gate line settles with C/gm of its input
+* diode, and gm = iref/(n Ut) in weak inversion, so iref sets the wake-up's settling (2 uA: 0.25 us)
 XMP5_0 po pg vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMP5_1 po pg vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP5_2 po pg vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP5_3 po pg vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * Output switch, gate s: open in power-down (cuts the iref branch) and during the start-up
 * kick (no 10 uA spike into the core's gate line).  Closed, its gate at vssa, it sits near
-* threshold (0.56 V drop) and shields M5 from the load swing; M5 keeps 0.41 V at ss_cold
-XMSO iref s po vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* threshold and shields M5 from the load swing; 2/0.5 for twice the current of a 1/0.5
+XMSO iref s po vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- Start-up: draws nothing once running (s = 0; MSI below threshold, 13 pA at ff_hot) ----
 * s: preset to vdda in power-down (MPRE), coupled up by a supply ramp (MCC, 0.28 pF),

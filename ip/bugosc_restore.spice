@@ -9,11 +9,11 @@
 * are clamped to vssa, so mid is high and clk_ring parks low.  Budget 2.0 uA at tt.
 * Hand-written. Wire loads (Cw_*) are estimates.
 .subckt bugosc_restore vdda vssa pd vbp vbn in out
-* starved inverter: starve devices equal to the ring's (4/4 p, 8/10 n), switches equal to a
-* ring stage's (1/0.5 p, 0.5/0.5 n), so the last ring node sees the load of every other node
-XMAPS psa vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMAPW inner in psa vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMANW inner in nsa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* starved inverter: starve devices equal to the ring's (8/2 p, 8/10 n), switches equal to a
+* ring stage's (1/0.3 p, 0.5/0.3 n), so the last ring node sees the load of every other node
+XMAPS psa vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMAPW inner in psa vdda sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMANW inner in nsa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMANS nsa vbn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * PMOS at L = 0.35 (W grown to keep the drive): an off pfet_01v8 at L = 0.15 leaks 57 nA/um at
 * ff, 85 C, and the output PMOS is off in power-down.

@@ -17,8 +17,8 @@ def test_core_netlist_matches_generator(tmp_path):
 def test_core_units_are_separate_instances():
     text = (ROOT / "ip" / "bugosc_core.spice").read_text()
     units = [ln for ln in text.splitlines() if ln.startswith("XMU_")]
-    # 20 input, 32 base, 63 trim, 4 sense: each its own instance, none with m=
-    assert len(units) == 20 + 32 + 63 + 4
+    # 40 input, 32 base, 63 trim, 2 sense: each its own instance, none with m=
+    assert len(units) == 40 + 32 + 63 + 2
     assert not any(" m=" in ln for ln in text.splitlines() if ln.startswith("X"))
     for bit in range(6):
         sw = [ln for ln in text.splitlines() if ln.startswith(f"XMS_t{bit}_")]

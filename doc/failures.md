@@ -38,10 +38,12 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
 - Cause: every window after a code step was read 0.3 us after the step, while the mirror's gate
   line recovers from the charge that the units' source switches move with a time constant of
   about 0.6 us (C of the line over the input diode's gm): the frequency had not settled.
-- Fix: 2.5 us of settling after every code step (the start-up window keeps its own time), and a
-  first estimate from code 24 alone with the design's law f ~ (32 + code), so the search never
-  steps from 0 to 63. tests/test_trim_windows.py covers the search; the benches print each
-  window's code and frequency.
+- Fix: a first estimate from code 24 alone with the design's law f ~ (32 + code), so the search
+  never steps from 0 to 63; then 2.5 us of settling after each step. That still read code 24
+  0.7 % fast against the macro's steady state (the line's recovery after a step has a slow
+  part), so each code now runs from its own start-up out of power-down (3.5 us, then 1 us
+  measured), which matched the steady state. tests/test_trim_windows.py covers the search; the
+  benches print each code and frequency.
 
 ## Control-language results lost after the next analysis
 - Failed: results computed after one transient (the 8 MHz code, a settled current) read as
@@ -56,3 +58,68 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
 - Cause: `$isunknown` in Icarus 13 returned 1 on a known vector.
 - Fix: use the reduction `(^vec) === 1'bx` in the reset test (the test comes with the logic's
   bench).
+
+## Reference: iref moved 3.8 % over the supply range
+- Failed: iref changed 3.8 % between 1.62 and 1.98 V.
+- Cause: drain-induced barrier lowering of the L = 2 pair device M2 (early voltage about 6 V in
+  weak inversion).
+- Fix: a cascode on M2, its gate from a resistor above the pair's gate line: 1.2-1.6 %.
+
+## Reference: a stable false state at 0.13 uA
+- Failed: the reference settled at 0.13 uA.
+- Cause: a 16/0.5 cascode had a threshold above M1's, so M2 sat in triode on the way up.
+- Fix: cascode 56/1, whose VGS stays below M1's at nA currents.
+
+## Reference: dead state at ss_cold not detected
+- Failed: with the supply ramped at ss_cold, the start-up leg never fired.
+- Cause: a start-up sense fed from the PMOS gate line cannot fire while that line rests at
+  vdda - 0.7 V with pA currents.
+- Fix: a start-up node preset in power-down and coupled up by a supply ramp, plus a static
+  pg-to-nc diode injector for the dead DC state.
+
+## Reference: loop peaking of 7.5 times
+- Failed: the reference's loop gain reached 1.15 near 2.5 MHz at ss_cold.
+- Cause: the cascode's follower action on its source node pulled on the PMOS gate line.
+- Fix: a 0.63 pF MOS capacitor on the cascode gate: the loop gain never exceeds its DC value 0.38.
+
+## Reference: start-up of at least 1 us with three equal branches
+- Failed: the planned 3 x 1 uA reference took 1 us or more to start at ss_cold.
+- Cause: a 2.7 pF gate line over a 1 uA diode, slowed further by the positive feedback.
+- Fix: a 3:1 split (3 units at 1.5 uA on the diode, 8 units at 0.5 uA): 0.52 us at ss_cold.
+
+## Supply current read 10 uA high in a transient
+- Failed: averaged supply and mirror currents showed ringing of up to +/-30 %.
+- Cause: the trapezoidal rule rings on voltage-source branch currents at stiff nodes.
+- Fix: Gear integration for every simulation (signoff/bugosc.toml [spice] options).
+
+## Core: bias_ok read 1 through a power-on ramp
+- Failed: with a PMOS string pulling the sense node up, bias_ok read 1 while the supply ramped.
+- Cause: the sense node starts at 0 V with the supply, and the string cannot lift it through its
+  own 0.5 pF while its gates couple it down.
+- Fix: the sense node rests at 0 V by design: copies of a sense diode pull it up against a
+  bias-free NMOS string behind a keeper, with power-on capacitors and a skewed inverter.
+
+## Core: a wide PMOS copy gave one times the current instead of eight
+- Failed: a x8 copy of the sense diode carried the diode's current.
+- Cause: the models' width bins differ in threshold between 0.42 um and 3.4 um.
+- Fix: the copies are identical 0.42/0.5 instances.
+
+## Core: the ring ran at 26 MHz with the planned 40 fF a node
+- Failed: the first ring cut oscillated at three times the target.
+- Cause: the next stage trips near its threshold, not at VDD/2, so a node swings far less than
+  rail to rail before the next stage switches.
+- Fix: the node load was set by simulation (a PMOS gate capacitor 2/5.25 to vdda a node).
+
+## Power-down current 168 nA at ff_hot
+- Failed: the pd bench read 168 nA at ff_hot against 100 nA.
+- Cause: the restorer's and output buffer's PMOS at L = 0.15 that are off in power-down: an off
+  pfet_01v8 at L = 0.15 leaks 57 nA per um at ff, 85 C (2 pA at L = 0.25).
+- Fix: PMOS at L = 0.35 (widths grown to keep the drive): about 2 nA left for the blocks at ff_hot.
+
+## Wake-up: gated periods 6-12 % short
+- Failed: the macro bench at tt read period_err_pct 6.3 %, then 11.6 % with a faster sense.
+- Cause: the start-up precharge overshoots the mirror's gate line (up to five times the final
+  current), and the line then settles through the input diode with C/gm of about 0.6 us; the
+  qualifier's 18 cycles end before that.
+- Fix: the diode's gm is iref/(n Ut), so iref sets the time constant: 40 input units at 2 uA
+  (unit current unchanged) halve it for 1 uA more supply current.
