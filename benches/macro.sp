@@ -168,6 +168,10 @@ let p[7] = vh
 let p[8] = 14.6001u
 let p[9] = 0
 alter @vsetl[pwl] = p
+* reltol 1e-4: at the default 1e-3 a 1 ns step at ff_hot flipped the kit clock gate's latch
+* node with its clock and input steady (a Newton solution on the wrong side of the keeper); the
+* tighter tolerance costs about twice the steps
+option reltol=1e-4
 tran 1n 21u
 * ---- active current, 18.5-21 us: the transistors, plus the qualifier's flops (estimate) ----
 meas tran ia avg i(vsupa) from=18.5u to=21u

@@ -97,16 +97,22 @@ first whole circuit; where a case is still open it is on signoff/pending.
      - bias_ok read 1 before the mirror conducts (its pull-up was biased by the mirror), so a
        power-on with en high got no reset; the sense node floated in power-down.
      - serious
-     - A pull-up that conducts without bias (long PMOS, gate at vssa), weaker than the sense
-       units at every corner; the sense node sits at a rail in power-down.
-     - core hand runs (power-on with the gate line at 0 V); a macro power-on with the flops
-       preset to 1 is on signoff/pending with the Icarus reset test.
+     - The sense node rests at 0 V, the power-on state: copies of a small sense diode (fed by two
+       mirror units) pull it up against an NMOS string that conducts with no bias, behind a
+       keeper; power-on capacitors and a skewed inverter hold it low through a supply ramp; in
+       power-down it is clamped to vssa. (A bias-free PMOS pull-up, as first suggested, still
+       read 1 through a ramp: its node starts at 0 V with the supply.)
+     - core hand runs (10 us ramp with no reference current: bias_ok 0 from vdda = 0.9 V, 1.06 V
+       at ss_cold, until the mirror conducts); a macro power-on with the flops preset to 1 is on
+       signoff/pending with the Icarus reset test.
    * - S3
      - The beta-helper loop had about 5 degrees of phase margin and rang at 2 MHz for 7 us.
      - serious
-     - Plain diode input; a start-up precharge that injects only while the mirror does not yet
-       conduct, then is off.
-     - refstart bench: settling without ringing, overshoot printed.
+     - Plain diode input; a start-up precharge that injects only while bias_ok is 0, once a
+       wake-up. The precharge overshoots and the line then settles with C/gm of the input diode;
+       gm = iref/(n Ut), so the reference gives 2 uA into 40 input units (unit current kept).
+     - refstart bench (mirror current settling from enable and after a supply ramp, overshoot
+       printed); macro wakeup_periods row (every gated period within 2 % of final).
    * - S4
      - Binding rows would not run on the extracted core once it is drawn.
      - serious

@@ -123,3 +123,13 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
   qualifier's 18 cycles end before that.
 - Fix: the diode's gm is iref/(n Ut), so iref sets the time constant: 40 input units at 2 uA
   (unit current unchanged) halve it for 1 uA more supply current.
+
+## A glitch at the output clock gate's first pulse, from the simulator
+- Failed: the macro bench at ff_hot (and once at tt) counted a 0.9 ns pulse on clk_out about half
+  a period after gate_en rose, in one wake-up of three; the short period also read as a 51 %
+  period error.
+- Cause: not the circuit. With the clock gate's CLK high and steady and GATE steady, the kit
+  cell's latch node (a_476_413#) dropped from 1.98 V to 0.76 V within one 0.15 ns step at the
+  default reltol of 1e-3: a Newton solution on the wrong side of the latch's keeper, after a
+  0.65 ns step. The same run at reltol 1e-4 holds the latch and shows no glitch.
+- Fix: the macro and pd benches run their transients at reltol 1e-4 (about twice the steps).
