@@ -1,8 +1,12 @@
 # bugosc design failures
 
-One entry a failure met while designing: what failed, its cause, its fix. Newest last.
+One entry a failure met while designing: what failed, its cause, its fix. Every figure here is
+from schematic simulation (nothing is drawn yet), in one of two kinds of run, named in each entry:
+a hand run (a block's own plain ngspice deck with the kit's corner models, kept outside the
+repository) or a bench of the project's (`signoff sim signoff/bugosc.toml BENCH --corner C`).
 
 ## Qualifier: pd glitched low in the first cycles of a run
+Run: hand runs of the qualifier in d_cosim with the kit cells as transistors, tt; Icarus.
 - Failed: pd (power-down to the analog blocks) fell for one cycle when en fell within the first
   three ring cycles of a run.
 - Cause: the pd flop started in the 'parked' state and was cleared on a synchronous edge.
@@ -10,6 +14,7 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
   and clears synchronously only on a confirmed restart.
 
 ## Qualifier: a restart before the bias fell left pd stuck high
+Run: reading the RTL against the stop sequence, then the same hand runs.
 - Failed: with pd_q clearing only after bias_ok fell, an en that came back after pd rose but
   before the mirror stopped left pd_q high; the next stop would park the analog blocks with the
   output gate open (the runt of design review R3).
@@ -17,22 +22,26 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
 - Fix: pd_q also clears on a synchronised restart (s1 and run_s both high).
 
 ## d_cosim demo: unknown subcircuit special_nfet_01v8
+Run: hand run of the qualifier in d_cosim, tt.
 - Failed: the kit clock gate sky130_fd_sc_hd__dlclkp_1 did not elaborate in a hand run.
 - Cause: its netlist uses the special_nfet_01v8 models, which a hand-made corner header lacked.
 - Fix: benches take the models from signoff's header (the kit's whole corner, specialised cells
   included); hand runs include the special FET files too.
 
 ## d_cosim demo: a 23 us run took 346 s
+Run: hand run of the qualifier in d_cosim, tt.
 - Failed: the first demo transient ran for six minutes.
 - Cause: `tran 20p` caps the time step at 20 ps (1.1 million points).
 - Fix: `tran 1n` (0.5 ns in the benches) and ngspice's own step control: 10 s.
 
 ## Verilated library named '.so'
+Run: `make cosim`.
 - Failed: `ngspice vlnggen` wrote a library called `.so`.
 - Cause: it names its output after the first `*.v` argument only; the sources are `*.sv`.
 - Fix: the make rule copies the single library it finds to bugosc_qual_cosim.so.
 
 ## Trim search picked code 60 for 8 MHz
+Run: `signoff sim signoff/bugosc.toml macro --corner tt`, then coverage at tt.
 - Failed: the macro bench's first search at tt measured code 63 at 5.6 MHz right after code 0,
   estimated past the range, and then chose code 60 (12.7 MHz).
 - Cause: every window after a code step was read 0.3 us after the step, while the mirror's gate
@@ -46,6 +55,7 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
   benches print each code and frequency.
 
 ## Control-language results lost after the next analysis
+Run: `signoff sim ... jitter --corner tt` and `... macro --corner tt`.
 - Failed: results computed after one transient (the 8 MHz code, a settled current) read as
   missing after the next one.
 - Cause: in ngspice's control language a new vector goes into the current plot, which the next
@@ -54,23 +64,27 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
   first analysis (in the constants plot), and read measurements into short-lived names first.
 
 ## Icarus: unknown reported on a known vector
+Run: a throwaway Icarus bench of the qualifier.
 - Failed: a throwaway reset check in Icarus 13 reported unknown outputs on fully known values.
 - Cause: `$isunknown` in Icarus 13 returned 1 on a known vector.
 - Fix: use the reduction `(^vec) === 1'bx` in the reset test (the test comes with the logic's
   bench).
 
 ## Reference: iref moved 3.8 % over the supply range
+Run: hand runs of bugosc_ref, tt, 1.62 and 1.98 V.
 - Failed: iref changed 3.8 % between 1.62 and 1.98 V.
 - Cause: drain-induced barrier lowering of the L = 2 pair device M2 (early voltage about 6 V in
   weak inversion).
 - Fix: a cascode on M2, its gate from a resistor above the pair's gate line: 1.2-1.6 %.
 
 ## Reference: a stable false state at 0.13 uA
+Run: hand run of bugosc_ref, start-up transient.
 - Failed: the reference settled at 0.13 uA.
 - Cause: a 16/0.5 cascode had a threshold above M1's, so M2 sat in triode on the way up.
 - Fix: cascode 56/1, whose VGS stays below M1's at nA currents.
 
 ## Reference: dead state at ss_cold not detected
+Run: hand run of bugosc_ref, ss_cold, supply ramp.
 - Failed: with the supply ramped at ss_cold, the start-up leg never fired.
 - Cause: a start-up sense fed from the PMOS gate line cannot fire while that line rests at
   vdda - 0.7 V with pA currents.
@@ -78,21 +92,25 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
   pg-to-nc diode injector for the dead DC state.
 
 ## Reference: loop peaking of 7.5 times
+Run: hand run of bugosc_ref, loop gain by AC, ss_cold.
 - Failed: the reference's loop gain reached 1.15 near 2.5 MHz at ss_cold.
 - Cause: the cascode's follower action on its source node pulled on the PMOS gate line.
 - Fix: a 0.63 pF MOS capacitor on the cascode gate: the loop gain never exceeds its DC value 0.38.
 
 ## Reference: start-up of at least 1 us with three equal branches
+Run: hand run of bugosc_ref, ss_cold, from power-down.
 - Failed: the planned 3 x 1 uA reference took 1 us or more to start at ss_cold.
 - Cause: a 2.7 pF gate line over a 1 uA diode, slowed further by the positive feedback.
 - Fix: a 3:1 split (3 units at 1.5 uA on the diode, 8 units at 0.5 uA): 0.52 us at ss_cold.
 
 ## Supply current read 10 uA high in a transient
+Run: hand runs of bugosc_ref and bugosc_core, transient supply and mirror currents.
 - Failed: averaged supply and mirror currents showed ringing of up to +/-30 %.
 - Cause: the trapezoidal rule rings on voltage-source branch currents at stiff nodes.
 - Fix: Gear integration for every simulation (signoff/bugosc.toml [spice] options).
 
 ## Core: bias_ok read 1 through a power-on ramp
+Run: hand run of bugosc_core, 10 us supply ramp with no reference current, tt and ss_cold.
 - Failed: with a PMOS string pulling the sense node up, bias_ok read 1 while the supply ramped.
 - Cause: the sense node starts at 0 V with the supply, and the string cannot lift it through its
   own 0.5 pF while its gates couple it down.
@@ -100,23 +118,30 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
   bias-free NMOS string behind a keeper, with power-on capacitors and a skewed inverter.
 
 ## Core: a wide PMOS copy gave one times the current instead of eight
+Run: hand run of bugosc_core, operating point, tt.
 - Failed: a x8 copy of the sense diode carried the diode's current.
 - Cause: the models' width bins differ in threshold between 0.42 um and 3.4 um.
 - Fix: the copies are identical 0.42/0.5 instances.
 
 ## Core: the ring ran at 26 MHz with the planned 40 fF a node
+Run: hand run of bugosc_core with a current source for iref, tt.
 - Failed: the first ring cut oscillated at three times the target.
 - Cause: the next stage trips near its threshold, not at VDD/2, so a node swings far less than
   rail to rail before the next stage switches.
 - Fix: the node load was set by simulation (a PMOS gate capacitor 2/5.25 to vdda a node).
 
 ## Power-down current 168 nA at ff_hot
+Run: `signoff sim signoff/bugosc.toml pd --corner ff_hot`; then a hand run of each block in
+power-down with its own supply at ff_hot (restorer 83 nA, output buffer 83 nA, core 1.2 nA,
+reference 0.4 nA), and one of single devices for the leakage per um.
 - Failed: the pd bench read 168 nA at ff_hot against 100 nA.
 - Cause: the restorer's and output buffer's PMOS at L = 0.15 that are off in power-down: an off
   pfet_01v8 at L = 0.15 leaks 57 nA per um at ff, 85 C (2 pA at L = 0.25).
 - Fix: PMOS at L = 0.35 (widths grown to keep the drive): about 2 nA left for the blocks at ff_hot.
 
 ## Wake-up: gated periods 6-12 % short
+Run: `signoff sim signoff/bugosc.toml macro --corner tt` (the ring period read from its debug
+waveforms); after the fix the fresh-clone CI run reads 0.07-0.24 % over the three corners.
 - Failed: the macro bench at tt read period_err_pct 6.3 %, then 11.6 % with a faster sense.
 - Cause: the start-up precharge overshoots the mirror's gate line (up to five times the final
   current), and the line then settles through the input diode with C/gm of about 0.6 us; the
@@ -125,6 +150,8 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
   (unit current unchanged) halve it for 1 uA more supply current.
 
 ## A glitch at the output clock gate's first pulse, from the simulator
+Run: the first full `signoff run` (ff_hot), then a hand rerun of its deck with every node saved,
+and the same at reltol 1e-4.
 - Failed: the macro bench at ff_hot (and once at tt) counted a 0.9 ns pulse on clk_out about half
   a period after gate_en rose, in one wake-up of three; the short period also read as a 51 %
   period error.
