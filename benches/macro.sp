@@ -82,7 +82,6 @@ let p[1] = 0
 let p[2] = 0.2u
 let p[3] = 1.8
 alter @vreqh[pwl] = p
-let p[3] = 1.8
 alter @vreql[pwl] = p
 let q = vector(6)
 let q[0] = 0
