@@ -45,7 +45,7 @@ XMP3_0 nc pg vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 
 XMP3_1 nc pg vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMP3_2 nc pg vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * M5: 4 units, iref = 4*I2 = 2 uA: the core's mirror gate line settles with C/gm of its input
-* diode, and gm = iref/(n Ut) in weak inversion, so iref sets the wake-up's settling (2 uA: 0.25 us)
+* diode, and gm = iref/(n Ut) in weak inversion, so iref sets the wake-up's settling
 XMP5_0 po pg vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMP5_1 po pg vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMP5_2 po pg vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -80,7 +80,7 @@ def build():
     a("* (-40 C), <= 2.2 % for the 3.5 % step with all 90 samples; deep in weak inversion (gm/I 29/V at")
     a("* ss_cold) so the gate line's time constant C/gm is short: the diode's gm is iref/(n Ut),")
     a("* so 40 input units at iref = 2 uA (I_u still 50 nA) halve it against 20 units at 1 uA:")
-    a("* about 0.35 us at ss_cold (14 pF over 40 uS); a 1.5/20 unit of the same area gives 1.5x that.")
+    a("* by hand about 0.35 us at ss_cold (14 pF over 40 uS); a 1.5/20 unit of the same area, 1.5x.")
     a("* The wake-up's gated periods need the line settled to 2 % within the qualifier's count.")
     a(f"* Each unit has its own source-side switch {SW[0]:g}/{SW[1]:g} (0.2 mV drop at 50 nA, 0.5 % of the current, equal")
     a("* in every unit): an off unit's source floats up, so it loads the gate line with 53 fF instead")
