@@ -17,9 +17,9 @@ include rtl/cosim.mk
 
 test: all
 	@st=0; \
-	$(PYTEST) -q tests || st=1; \
-	for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || st=1; done; \
-	echo "== signoff/pending (open items)"; cat signoff/pending; \
+	$(MAKE) --no-print-directory pytest || st=1; \
+	$(MAKE) --no-print-directory signoff || st=1; \
+	$(MAKE) --no-print-directory pending; \
 	exit $$st
 
 pytest:

@@ -20,24 +20,11 @@ jitter: period jitter of the ring at the 8 MHz code, an estimate from .noise
 Vsupa vdda 0 {vdd}
 Vpd pd_s 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
 Rpd pd_s pd 50
-Vtrim0 t0_s 0 pwl(0 0)
-Vtrim1 t1_s 0 pwl(0 0)
-Vtrim2 t2_s 0 pwl(0 0)
-Vtrim3 t3_s 0 pwl(0 0)
-Vtrim4 t4_s 0 pwl(0 0)
-Vtrim5 t5_s 0 pwl(0 0)
-Rt0 t0_s trim0 50
-Rt1 t1_s trim1 50
-Rt2 t2_s trim2 50
-Rt3 t3_s trim3 50
-Rt4 t4_s trim4 50
-Rt5 t5_s trim5 50
+.include trim_pins.inc
 Vam vbp idac 0
 Xan vdda 0 pd trim0 trim1 trim2 trim3 trim4 trim5 idac vbp vbn ring_in ring_out clk_ring bias_ok
 + bugosc_analog
-Xcg1 clk_ring 0 0 0 vdda vdda g1 sky130_fd_sc_hd__dlclkp_1
-Xcg2 clk_ring 0 0 0 vdda vdda g2 sky130_fd_sc_hd__dlclkp_1
-Cpin clk_ring 0 12.5f   $ estimate: the qualifier's 7 flops' CLK pins (Liberty, 1.79 fF each)
+.include clk_ring_load.inc
 * loop: closed by a wire for the search, opened for the noise runs
 Rloop ring_out ring_in 1m noisy=0
 * stage drive and mid-rail force, open while the ring runs

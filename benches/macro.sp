@@ -22,18 +22,7 @@ macro: the whole macro wakes, counts, ungates, stops and wakes again, with the 8
 .model bugosc_qual_cosim d_cosim(simulation="$ROOT/build/cosim/bugosc_qual_cosim.so" delay=300p)
 Vsupa vdda 0 {vdd}
 Vsupd vddd 0 {vddd}
-Vtrim0 t0_s 0 pwl(0 0)
-Vtrim1 t1_s 0 pwl(0 0)
-Vtrim2 t2_s 0 pwl(0 0)
-Vtrim3 t3_s 0 pwl(0 0)
-Vtrim4 t4_s 0 pwl(0 0)
-Vtrim5 t5_s 0 pwl(0 0)
-Rt0 t0_s trim0 50
-Rt1 t1_s trim1 50
-Rt2 t2_s trim2 50
-Rt3 t3_s trim3 50
-Rt4 t4_s trim4 50
-Rt5 t5_s trim5 50
+.include trim_pins.inc
 Xdut vdda 0 vddd en trim0 trim1 trim2 trim3 trim4 trim5 clk_out clk_ok bugosc
 Xload clk_out 0 0 vddd vddd clk_buf sky130_fd_sc_hd__clkbuf_4
 Cwire clk_out 0 10f   $ the integrator's wire to the clock buffer
