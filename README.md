@@ -24,7 +24,7 @@ output without a glitch. Its main figure is period jitter per microwatt. Supply 
 The table is signoff's own (build/signoff/bugosc/spec/table.md), copied from `make test` run by
 `.ci/run` in a fresh clone of commit 89fd633 (`signoff run signoff/bugosc.toml`, every corner,
 mismatch samples as the rows ask; 24 minutes on 8 cores; verdict SIGNOFF OPEN), and the same
-table again from a fresh clone of 8ee791b. Every figure is
+table again from fresh clones of 8ee791b and cdb28a1 (the last, 25 min 43 s). Every figure is
 from the schematic netlists: nothing is drawn yet. The whole macro runs as transistors with the
 qualifier in d_cosim. Period jitter is an estimate from .noise of one stage and of the bias lines,
 not a transient measurement. Rows not measured are on signoff/pending: the logic's bench, reset
