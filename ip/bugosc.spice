@@ -1,7 +1,7 @@
 * bugosc: top of the macro, an 8.00 MHz trimmed current-starved ring oscillator with power-down
 * and a qualified, glitch-free wake-up. Hand-written.
 * Ports: vdda vssa vddd en trim0..trim5 clk_out clk_ok.  vddd is the logic supply (equal to vdda).
-* Two subcircuits: bugosc_analog (reference, core, decaps, restorer: what the analog benches run,
+* Two subcircuits: bugosc_analog (reference, core, sense, decaps, restorer: what the analog benches run,
 * with its port pairs idac/vbp and ring_in/ring_out still apart), and bugosc (the macro: the
 * analog part with its pairs joined, the kit inverter on en, the wake-up qualifier run in d_cosim,
 * the kit clock gates and buffers, the output buffer).
@@ -12,8 +12,9 @@
 .subckt bugosc_analog vdda vssa pd trim0 trim1 trim2 trim3 trim4 trim5 idac vbp vbn ring_in
 + ring_out clk_ring bias_ok
 Xref vdda vssa pd iref bugosc_ref
-Xcore vdda vssa pd iref trim0 trim1 trim2 trim3 trim4 trim5 idac vbp vbn ring_in ring_out bias_ok
+Xcore vdda vssa pd pd_b iref sd trim0 trim1 trim2 trim3 trim4 trim5 idac vbp vbn ring_in ring_out
 + bugosc_core
+Xsense vdda vssa pd iref sd bias_ok pd_b bugosc_sense
 Xdecap vdda vssa vbp vbn bugosc_decap
 Xrest vdda vssa pd vbp vbn ring_out clk_ring bugosc_restore
 Cw_iref iref vssa 5f   $ wire load estimate: reference to mirror, about 50 um of metal 1

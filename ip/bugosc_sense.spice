@@ -1,0 +1,74 @@
+* bugosc_sense: bias_ok sense, start-up precharge and power-down inverter of bugosc (the
+* schematic leaf beside the drawn core; it was part of the core before the core was drawn).
+* Ports: vdda vssa pd iref sd bias_ok pd_b.
+*   pd: 0 = run, vdda = power-down.  pd_b: its complement, for the core's PMOS clamps.
+*   iref: the mirror's gate line (the precharge drives it).  sd: the sense diode, sunk by the
+*   core's two sense units.  bias_ok: 1 once the mirror conducts; clears the qualifier.
+* Hand-written (moved as it was from the core's generator). Wire loads (Cw_*) are estimates.
+.subckt bugosc_sense vdda vssa pd iref sd bias_ok pd_b
+
+* ---- power-down inverter: pd_b for the PMOS clamps; long channel ----
+XMPDI pd_b pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNDI pd_b pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- bias_ok sense: 2 units on the gate line sink from a small PMOS diode (sd); 16 copies of it
+* pull sx up against a pull-down that conducts with no bias: 6 x 0.42/15 NMOS with gates at vdda
+* (0.53/0.64/0.76 uA at ss_cold/tt/ff_hot) behind a keeper switch gated by sxb.  The copies carry
+* 32 unit currents (1.09/1.60/2.0 uA at iref 0.7/1.0/1.25 uA, 2.1x the pull-down at the worst
+* corner): they win once a unit carries 40-50 % of its final current, sx rises, sxb falls, the
+* keeper lets go and sx snaps to vdda; then no current flows but the diode's
+* 2 units (0.10 uA at tt).  sx rests at 0 V, the power-on state of every
+* node, and the keeper holds it there with the full string current while the copies' gate (sd)
+* still lags a supply ramp: in a 10 us ramp bias_ok reads 0 from vdda = 0.9 V (tt, ff_hot; 1.06 V
+* at ss_cold) until the mirror conducts.  Once set, bias_ok holds
+* until power-down clears it (the start-up precharge runs once a wake-up).
+* PMOS diode 0.42/0.5 and its copies, 16 of the same device (one width bin, so the ratio holds):
+* short channel, so the copies follow the units within tens of ns.
+XMPSD sd sd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPSM0 sx sd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPSM1 sx sd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPSM2 sx sd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPSM3 sx sd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPSM4 sx sd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPSM5 sx sd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPSM6 sx sd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPSM7 sx sd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPSM8 sx sd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPSM9 sx sd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPSM10 sx sd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPSM11 sx sd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPSM12 sx sd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPSM13 sx sd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPSM14 sx sd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPSM15 sx sd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Power-on, while vdda is below the thresholds, only capacitance sets sd and sx: a PMOS gate
+* capacitor carries sd up with vdda (copies off) and an NMOS gate capacitor holds sx down, so the
+* keeper is on by the time the string conducts.
+XMCSDC vdda sd vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMCSXC vssa sx vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD0 sx vdda pds0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPD1 pds0 vdda pds1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPD2 pds1 vdda pds2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPD3 pds2 vdda pds3 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPD4 pds3 vdda pds4 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPD5 pds4 vdda pds5 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKP pds5 sxb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Power-down: sd clamped to vdda (copies off), sx to vssa: both at a rail, bias_ok = 0.
+XMCSD sd pd_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.6 l=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMCSX sx pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.6 l=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* Squaring: two inverters.  The first is skewed (strong PMOS, long NMOS: trips near 0.7 vdda), so
+* the coupling that lifts sx during a ramp can't set the keeper off; the copies drive sx to vdda.
+XMPQ1 sxb sx vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNQ1 sxb sx vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPQ2 bias_ok sxb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNQ2 bias_ok sxb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Cw_sx sx vssa 2f   $ wire load estimate
+
+* ---- start-up precharge: PMOS pair into the gate line while pd = 0 and bias_ok = 0 ----
+* 4/1 each: about 25 uA, brings the 12.6 pF line to its final voltage in 0.1-0.3 us and
+* overshoots it while bias_ok rises; the diode then pulls the line back with the time constant
+* C/gm (idac within 2 % 2.1-2.8 us after pd falls).  Off once bias_ok rises (fA against the
+* 1 uA of iref) and in power-down.
+XMPP1 pp1 pd vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPP2 iref bias_ok pp1 vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends bugosc_sense
