@@ -11,7 +11,9 @@ Vpd pd_s 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
 Rpd pd_s pd 50
 .include trim_pins.inc
 Xan vdda 0 pd trim0 trim1 trim2 trim3 trim4 trim5 vbp vbp vbn ring ring clk_ring bias_ok
-+ bugosc_analog
++ filt bugosc_analog
+* filt: the bias filter's bypass closed (0) for start-up and frequency windows
+Vfilt filt 0 0
 .include clk_ring_load.inc
 .control
 set num_threads=1

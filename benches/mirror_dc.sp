@@ -28,7 +28,9 @@ Vam vbp idac 0
 Vrin ring_in_s 0 0
 Rrin ring_in_s ring_in 50
 Xan vdda 0 pd trim0 trim1 trim2 trim3 trim4 trim5 idac vbp vbn ring_in ring_out clk_ring bias_ok
-+ bugosc_analog
++ filt bugosc_analog
+* filt: the bias filter's bypass closed (0) for start-up and frequency windows
+Vfilt filt 0 0
 Cload clk_ring 0 21f   $ estimate: two dlclkp_1 CLK pins and seven flops (Liberty)
 .control
 set num_threads=1

@@ -21,7 +21,9 @@ Rpd pd_s pd 50
 .include trim_pins.inc
 Vam vbp idac 0
 Xan vdda 0 pd trim0 trim1 trim2 trim3 trim4 trim5 idac vbp vbn ring_in ring_out clk_ring bias_ok
-+ bugosc_analog
++ filt bugosc_analog
+* filt: the bias filter's bypass closed (0) for start-up and frequency windows
+Vfilt filt 0 0
 * loop: closed by a wire for the search, opened for the start-up cases
 Rloop ring_out ring_in 1m
 Rdrive ring_in 0 1e12

@@ -10,7 +10,7 @@
 * (300 ps stands in for a dfrtp_1's clock-to-Q at tt: Verilated flops have none).
 
 .subckt bugosc_analog vdda vssa pd trim0 trim1 trim2 trim3 trim4 trim5 idac vbp vbn ring_in
-+ ring_out clk_ring bias_ok
++ ring_out clk_ring bias_ok filt
 Xref vdda vssa pd iref bugosc_ref
 Xcore vdda vssa pd pd_b iref sd trim0 trim1 trim2 trim3 trim4 trim5 idac vbp vbn ring_in ring_out
 + bugosc_core
@@ -25,7 +25,9 @@ Cw_iref iref vssa 5f   $ wire load estimate: reference to mirror, about 50 um of
 Xenb en vssa vssa vddd vddd en_b sky130_fd_sc_hd__inv_1
 * analog part: idac joined to the vbp diode, the ring closed
 Xan vdda vssa pd trim0 trim1 trim2 trim3 trim4 trim5 vbp vbp vbn ring ring clk_ring bias_ok
-+ bugosc_analog
++ vssa bugosc_analog
+* filt (1 = the bias filter on the starve gates is in, its bypass open): the filter and the
+* qualifier's output that opens it are not built yet; held at 0
 * wake-up qualifier (rtl/bugosc_qual.sv) in d_cosim: one input and one output vector, MSB first
 Aadc [clk_ring cnt_clk bias_ok en_b] [d_clk d_cnt d_bok d_enb] bugosc_adc
 Aqual [d_clk d_cnt d_bok d_enb] [d_gate d_ok d_pd d_cnten] bugosc_qual_cosim
