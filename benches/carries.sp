@@ -2,12 +2,19 @@ carries: ring frequency across the major carries 15-16, 31-32 and 47-48
 * Rows step_carries (carries.max_step_pct <= 3.5) and monotonic_carries (carries.min_step_pct
 * >= 0), 10 mismatch samples at each corner, at the corner's supply and temperature.
 * Circuit as in coverage.sp: bugosc_analog, loop closed, clk_ring loaded as in the macro.
-* Measured: the six codes, each from its own start-up out of power-down (trim_windows.ctl, list
-* mode), the mean frequency over the whole periods in 1 us after 3.5 us; step = f(upper) /
-* f(lower) - 1 at each carry.
+* Measured: the six codes, each in its own transient from the operating point with that code
+* (trim_windows.ctl, list mode), the mean frequency over the whole periods in 1 us after 1 us;
+* step = f(upper) / f(lower) - 1 at each carry. A window starting at 1 us reads the steady state:
+* at tt, code 15, windows from 0.5, 1.0, 1.5, 2.5, 3.5 and 6.5 us gave 7.10878, 7.10859, 7.10943,
+* 7.10943, 7.10943, 7.10943 MHz (schematic, a hand run of this deck), against 7.11039 MHz from
+* a start-up out of power-down read at 3.5 us (the earlier method, 2.25 times the CPU).
 .include ../ip/bugosc.spice
 Vsupa vdda 0 {vdd}
-Vpd pd_s 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
+* power-down released from t = 0: each window starts from the bias's operating point with its
+* code on the pins (bias_ok steered high: the start-up precharge off, as in a settled run), and a
+* 5 ns current pulse into the ring starts it from its metastable point
+Vpd pd_s 0 0
+.nodeset v(bias_ok)={vdd}
 Rpd pd_s pd 50
 .include trim_pins.inc
 Xan vdda 0 pd trim0 trim1 trim2 trim3 trim4 trim5 vbp vbp vbn ring ring clk_ring bias_ok
@@ -15,10 +22,12 @@ Xan vdda 0 pd trim0 trim1 trim2 trim3 trim4 trim5 vbp vbp vbn ring ring clk_ring
 * filt: the bias filter's bypass closed (0) for start-up and frequency windows
 Vfilt filt 0 0
 .include clk_ring_load.inc
+Ikick 0 ring pulse(0 20u 1n 1n 1n 5n 1)
 .control
 set num_threads=1
 set tw_clk = clk_ring
-let tw_run = 3.5u
+let tw_run = 1u
+set tw_high = bias_ok
 let tw_meas = 1u
 let tw_vhi = @vsupa[dc]
 let tw_vset = tw_vhi

@@ -5,12 +5,16 @@ coverage: ring frequency at trim codes 0 and 63, at 27 C and 1.8 V
 * the ring closed; clk_ring loaded by what the macro hangs on it (two kit clock gates' CLK pins
 * and the qualifier's flops, estimated). Power-down is released at 100 ns through 50 ohm with a
 * 100 ps edge; the trim pins are driven through 50 ohm.
-* Measured: on the restorer's output clk_ring, code 0 and code 63 each from its own start-up
-* out of power-down (trim_windows.ctl, list mode): the mean frequency over the whole periods in
-* 1 us after 3.5 us.
+* Measured: on the restorer's output clk_ring, code 0 and code 63 each in its own transient from
+* the operating point with that code (trim_windows.ctl, list mode): the mean frequency over the
+* whole periods in 1 us after 1 us (settled: the window's last period equals its first).
 .include ../ip/bugosc.spice
 Vsupa vdda 0 {vdd}
-Vpd pd_s 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
+* power-down released from t = 0: each window starts from the bias's operating point with its
+* code on the pins (bias_ok steered high: the start-up precharge off, as in a settled run), and a
+* 5 ns current pulse into the ring starts it from its metastable point
+Vpd pd_s 0 0
+.nodeset v(bias_ok)={vdd}
 Rpd pd_s pd 50
 .include trim_pins.inc
 Xan vdda 0 pd trim0 trim1 trim2 trim3 trim4 trim5 vbp vbp vbn ring ring clk_ring bias_ok
@@ -18,10 +22,12 @@ Xan vdda 0 pd trim0 trim1 trim2 trim3 trim4 trim5 vbp vbp vbn ring ring clk_ring
 * filt: the bias filter's bypass closed (0) for start-up and frequency windows
 Vfilt filt 0 0
 .include clk_ring_load.inc
+Ikick 0 ring pulse(0 20u 1n 1n 1n 5n 1)
 .control
 set num_threads=1
 set tw_clk = clk_ring
-let tw_run = 3.5u
+let tw_run = 1u
+set tw_high = bias_ok
 let tw_meas = 1u
 let tw_vhi = @vsupa[dc]
 let tw_vset = tw_vhi

@@ -1,15 +1,20 @@
 drift: frequency over supply and temperature with the 8 MHz code held
 * Row drift (drift.drift_pct <= 40) at each process corner with its resistor and capacitor corner.
 * The 8 MHz code is found at 27 C and 1.8 V (trim_windows.ctl, search mode); then the four
-* corners of the box 1.62-1.98 V by -40-85 C run with that code, each from a start-up out of
-* power-down, the frequency taken over whole periods after 3.5 us (trim_windows.ctl, list mode).
+* corners of the box 1.62-1.98 V by -40-85 C run with that code, each in its own transient from
+* the operating point, the frequency taken over whole periods after 1 us (trim_windows.ctl, list
+* mode).
 * drift_pct is the largest deviation from 8.00 MHz over the box and the 27 C, 1.8 V point.
 * Also printed (design review R2): f, the mirror current i(vam) and f/i at each box corner.
 * Circuit: bugosc_analog with a 0 V ammeter between the vbp diode and idac, loop closed, clk_ring
 * loaded as in the macro; sources through 50 ohm with 100 ps edges.
 .include ../ip/bugosc.spice
 Vsupa vdda 0 {vdd}
-Vpd pd_s 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
+* power-down released from t = 0: each window starts from the bias's operating point with its
+* code on the pins (bias_ok steered high: the start-up precharge off, as in a settled run), and a
+* 5 ns current pulse into the ring starts it from its metastable point
+Vpd pd_s 0 0
+.nodeset v(bias_ok)={vdd}
 Rpd pd_s pd 50
 .include trim_pins.inc
 Vam vbp idac 0
@@ -18,6 +23,7 @@ Xan vdda 0 pd trim0 trim1 trim2 trim3 trim4 trim5 idac vbp vbn ring ring clk_rin
 * filt: the bias filter's bypass closed (0) for start-up and frequency windows
 Vfilt filt 0 0
 .include clk_ring_load.inc
+Ikick 0 ring pulse(0 20u 1n 1n 1n 5n 1)
 .control
 set num_threads=1
 * results that outlive their transient live in the constants plot: made here, before any run
@@ -46,7 +52,8 @@ save v(clk_ring) i(vam)
 alter @vsupa[dc] = 1.8
 option temp=27
 set tw_clk = clk_ring
-let tw_run = 3.5u
+let tw_run = 1u
+set tw_high = bias_ok
 let tw_meas = 1u
 let tw_vhi = 1.8
 let tw_vset = 1.8

@@ -1,12 +1,12 @@
-* trim_windows.ctl: runs trim codes one after another, each in a transient of its own from power-
-* down, measures the ring frequency of each, and (in search mode) finds the 8 MHz code, the trim
-* code whose frequency is nearest 8.00 MHz. Hand-written. A bench includes it between two of its
-* control blocks. Each code starts from power-down rather than from the previous code: a code
+* trim_windows.ctl: runs trim codes one after another, each in a transient of its own, measures
+* the ring frequency of each, and (in search mode) finds the 8 MHz code, the trim code whose
+* frequency is nearest 8.00 MHz. Hand-written. A bench includes it between two of its control
+* blocks. Each code runs in its own transient rather than stepping from the previous code: a code
 * step kicks the mirror's gate line (each unit's switch moves charge on it), and its recovery
 * biased a window read 2.5 us after the step by 0.7 % against the steady state.
 * The bench sets, before it:
 *   set tw_clk = NODE     the ring clock, for example clk_ring or xdut.clk_ring
-*   let tw_run = T        settling time from t = 0 (the bench's start-up out of power-down) (s)
+*   let tw_run = T        settling time from t = 0 (s)
 *   let tw_meas = T       measuring time after it (s): the frequency is the mean over the whole
 *                         periods that fit in it
 *   let tw_vhi = V        trim high level during the windows (the supply); the clock is read at
@@ -14,7 +14,14 @@
 *   let tw_vset = V       trim high level left on the pins afterwards
 *   let tw_search = 1     search mode; or 0, with the codes to measure in tw_codes (up to 8)
 *                         and their count in tw_n
+*   set tw_high = NODE    optional: a node that must stay above half of tw_vhi in every window
+*                         (bias_ok: a window with the start-up precharge still on is an error)
 * and drives the trim pins from PWL sources vtrim0 .. vtrim5 (through their source resistance).
+* Each code's transient starts from the circuit's operating point with that code on the pins, so
+* a bench may either release power-down at the start of each transient (a start-up) or hold it
+* released from t = 0 (the window then starts from the bias's DC solution, and the bench gives
+* the ring a kick to leave its metastable point). Either way a window whose last period differs
+* from its first by more than 0.1 % has not settled, and stops the run with an error.
 * Search mode: the bench first sets the circuit to 27 C and 1.8 V, where the code is defined (at
 * the corner's process, R and C). Pass 0 runs code 24 alone; the design's law f ~ (32 + code)
 * gives a first estimate of the crossing of 8.00 MHz (within a code when the law holds); the next
@@ -89,7 +96,29 @@ while tw_done eq 0
     end
     let tw_f[tw_i] = (tw_np - 1) / (tw_rn - tw_r1)
     let tw_fm = tw_f[tw_i] / 1e6
-    echo "trim_windows: code $&tw_hold f_mhz $&tw_fm"
+    * ---- settled: the window's last period equals its first within 0.1 % ----
+    if tw_np lt 3
+      echo "trim_windows: error: fewer than two whole periods in the window for code $&tw_hold"
+      quit 1
+    end
+    let tw_rm = -1
+    let tw_npm = tw_np - 1
+    meas tran tw_rm when v($tw_clk)=$&tw_th rise=$&tw_npm from=$&tw_ta to=$&tw_tb
+    let tw_dp = 100 * abs((tw_rn - tw_rm) / (tw_r2 - tw_r1) - 1)
+    if tw_dp gt 0.1
+      echo "trim_windows: error: code $&tw_hold not settled: last period differs from the first by $&tw_dp %"
+      quit 1
+    end
+    * ---- optional: a node that must stay high through the window (set tw_high = NODE) ----
+    if $?tw_high
+      let tw_hmin = 0
+      meas tran tw_hmin min v($tw_high) from=$&tw_ta to=$&tw_tb
+      if tw_hmin lt tw_th
+        echo "trim_windows: error: $tw_high fell to $&tw_hmin V in the window for code $&tw_hold"
+        quit 1
+      end
+    end
+    echo "trim_windows: code $&tw_hold f_mhz $&tw_fm settle_pct $&tw_dp"
     let tw_i = tw_i + 1
   end
   * ---- next pass ----
