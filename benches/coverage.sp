@@ -7,7 +7,7 @@ coverage: ring frequency at trim codes 0 and 63, at 27 C and 1.8 V
 * 100 ps edge; the trim pins are driven through 50 ohm.
 * Measured: on the restorer's output clk_ring, code 0 and code 63 each in its own transient from
 * the operating point with that code (trim_windows.ctl, list mode): the mean frequency over the
-* whole periods in 1 us after 1 us (settled: the window's last period equals its first).
+* whole periods in 1.5 us after 1 us (settled: the halves of the window agree).
 .include ../ip/bugosc.spice
 Vsupa vdda 0 {vdd}
 * power-down released from t = 0: each window starts from the bias's operating point with its
@@ -28,7 +28,7 @@ set num_threads=1
 set tw_clk = clk_ring
 let tw_run = 1u
 set tw_high = bias_ok
-let tw_meas = 1u
+let tw_meas = 1.5u
 let tw_vhi = @vsupa[dc]
 let tw_vset = tw_vhi
 let tw_search = 0

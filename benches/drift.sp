@@ -47,7 +47,7 @@ let dev_lo_hot = 0
 let dev_hi_cold = 0
 let dev_hi_hot = 0
 let i_ua = 0
-save v(clk_ring) i(vam)
+save v(clk_ring) i(vam) v(bias_ok)
 * the 8 MHz code is defined at 27 C and 1.8 V
 alter @vsupa[dc] = 1.8
 option temp=27

@@ -1,7 +1,7 @@
 refstart: start-up of the self-biased reference, seen at the mirror's output current
 * Rows ref_start_enable (refstart.enable_us <= 5) and ref_start_ramp (refstart.ramp_us <= 5), at
 * each corner's process, supply and temperature.
-* Circuit: bugosc_analog (reference, core with its precharge, decaps, restorer) with a 0 V
+* Circuit: bugosc_analog (reference, core, sense with its precharge, decaps, restorer) with a 0 V
 * ammeter between the vbp diode and idac; the gate line starts at 0 V (power-down). The ring runs
 * for the trim search and is opened for the start-up cases (its first stage's input held low),
 * so the ammeter reads the mirror's current without the ring's switching ripple on vbp.
@@ -16,7 +16,11 @@ refstart: start-up of the self-biased reference, seen at the mirror's output cur
 .include ../ip/bugosc.spice
 Vsupa vdda_s 0 {vdd}
 Vramp vdda vdda_s pwl(0 0)
-Vpd pd_s 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
+* power-down released from t = 0 for the trim search's windows (each from the operating point
+* with its code, bias_ok steered high, a 5 ns current pulse to start the ring); the start-up
+* cases below set their own waveforms on Vpd and switch the pulse off
+Vpd pd_s 0 pwl(0 0)
+.nodeset v(bias_ok)={vdd}
 Rpd pd_s pd 50
 .include trim_pins.inc
 Vam vbp idac 0
@@ -28,6 +32,7 @@ Vfilt filt 0 0
 Rloop ring_out ring_in 1m
 Rdrive ring_in 0 1e12
 .include clk_ring_load.inc
+Ikick 0 ring_out pwl(0 0 1n 0 1.1n 20u 6n 20u 6.1n 0)
 .control
 set num_threads=1
 * results that outlive their transient live in the constants plot: made here, before any run
@@ -37,13 +42,14 @@ let i_set_en = 0
 let i_set_ramp = 0
 let over_en_pct = 0
 let code_8mhz = -1
-save v(clk_ring) i(vam)
+save v(clk_ring) i(vam) v(bias_ok)
 let v_corner = @vsupa[dc]
 set t_corner = $temp
 alter @vsupa[dc] = 1.8
 option temp=27
 set tw_clk = clk_ring
-let tw_run = 3.5u
+let tw_run = 1u
+set tw_high = bias_ok
 let tw_meas = 1u
 let tw_vhi = 1.8
 let tw_vset = v_corner
@@ -58,6 +64,16 @@ option temp=$t_corner
 alter @rloop[resistance] = 1e12
 alter @rdrive[resistance] = 50
 * ---- case 1: from power-down, enable at 100 ns ----
+let pz = vector(2)
+alter @ikick[pwl] = pz
+let pe = vector(6)
+let pe[0] = 0
+let pe[1] = v_corner
+let pe[2] = 100n
+let pe[3] = v_corner
+let pe[4] = 100.1n
+let pe[5] = 0
+alter @vpd[pwl] = pe
 tran 1n 12u
 meas tran m_set avg i(vam) from=10u to=12u
 let i_set_en = m_set

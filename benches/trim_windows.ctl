@@ -20,8 +20,8 @@
 * Each code's transient starts from the circuit's operating point with that code on the pins, so
 * a bench may either release power-down at the start of each transient (a start-up) or hold it
 * released from t = 0 (the window then starts from the bias's DC solution, and the bench gives
-* the ring a kick to leave its metastable point). Either way a window whose last period differs
-* from its first by more than 0.1 % has not settled, and stops the run with an error.
+* the ring a kick to leave its metastable point). Either way a window whose halves differ in
+* mean period by more than 0.3 % has not settled, and stops the run with an error.
 * Search mode: the bench first sets the circuit to 27 C and 1.8 V, where the code is defined (at
 * the corner's process, R and C). Pass 0 runs code 24 alone; the design's law f ~ (32 + code)
 * gives a first estimate of the crossing of 8.00 MHz (within a code when the law holds); the next
@@ -96,17 +96,27 @@ while tw_done eq 0
     end
     let tw_f[tw_i] = (tw_np - 1) / (tw_rn - tw_r1)
     let tw_fm = tw_f[tw_i] / 1e6
-    * ---- settled: the window's last period equals its first within 0.1 % ----
-    if tw_np lt 3
-      echo "trim_windows: error: fewer than two whole periods in the window for code $&tw_hold"
+    * ---- settled: the mean period of the window's first half of whole periods equals that of
+    * its second half within 0.3 % (single periods scatter by up to 0.3 % peak to peak with the
+    * simulator's time step, seen at ss, 27 C: so halves, not single periods) ----
+    if tw_np lt 4
+      echo "trim_windows: error: fewer than three whole periods in the window for code $&tw_hold"
       quit 1
     end
-    let tw_rm = -1
-    let tw_npm = tw_np - 1
-    meas tran tw_rm when v($tw_clk)=$&tw_th rise=$&tw_npm from=$&tw_ta to=$&tw_tb
-    let tw_dp = 100 * abs((tw_rn - tw_rm) / (tw_r2 - tw_r1) - 1)
-    if tw_dp gt 0.1
-      echo "trim_windows: error: code $&tw_hold not settled: last period differs from the first by $&tw_dp %"
+    let tw_h = floor((tw_np - 1) / 2)
+    let tw_ra = -1
+    let tw_rb = -1
+    let tw_k = 1 + tw_h
+    meas tran tw_ra when v($tw_clk)=$&tw_th rise=$&tw_k from=$&tw_ta to=$&tw_tb
+    let tw_k = tw_np - tw_h
+    meas tran tw_rb when v($tw_clk)=$&tw_th rise=$&tw_k from=$&tw_ta to=$&tw_tb
+    if (tw_ra lt 0) or (tw_rb lt 0)
+      echo "trim_windows: error: half-window edges not found for code $&tw_hold"
+      quit 1
+    end
+    let tw_dp = 100 * abs((tw_rn - tw_rb) / (tw_ra - tw_r1) - 1)
+    if tw_dp gt 0.3
+      echo "trim_windows: error: code $&tw_hold not settled: the window's halves differ by $&tw_dp %"
       quit 1
     end
     * ---- optional: a node that must stay high through the window (set tw_high = NODE) ----

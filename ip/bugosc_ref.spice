@@ -1,12 +1,14 @@
 * bugosc_ref: constant-gm (beta-multiplier) current reference with start-up leg and power-down.
-* Ports: vdda vssa pd iref.  pd = 0 runs, pd = vdda powers down (from a kit buf_1 on vdda).
+* Ports: vdda vssa pd iref iok.  pd = 0 runs, pd = vdda powers down (from a kit buf_1 on vdda).
+* iok: two more M5 units' current (2 I2) behind their own switch on s, for bugosc_sense: it flows
+* only once the start-up kick has ended and the loop runs on its own (bias_ok is armed by it).
 * I2*R = Ut*ln(K) in weak inversion (bulk at vssa, so n cancels), K = 8 as a current-density
 * ratio: 8 units of M2 at I2 against 3 units of M1 at I1 = 3*I2.  iref = 4*I2, about 2.0 uA at
 * tt, 27 C (I2*R = 65 mV there, 1.22*Ut*ln 8: moderate-inversion excess).  iref ~ T/R(T).
 * Branches I1 = 1.49, I2 = 0.50, iref = 1.97 uA: 3.96 uA in all at tt.  The 3:1 split puts the
 * larger current on the diode that drives the pair's gate line (gm/C), for the 0.6 us start-up.
 * Hand-written. Wire loads (Cw_*) are estimates and go once the block is drawn.
-.subckt bugosc_ref vdda vssa pd iref
+.subckt bugosc_ref vdda vssa pd iref iok
 
 * ---- NMOS pair, unit 18/2 (36 um2) ----
 * M1, diode: 3 units, W/L = 27 at I1 = 1.5 uA: inversion coefficient 0.09 at tt; 108 um2 for flicker
@@ -54,6 +56,14 @@ XMP5_3 po pg vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 
 * kick (no 10 uA spike into the core's gate line).  Closed, its gate at vssa, it sits near
 * threshold and shields M5 from the load swing; 2/0.5 for twice the current of a 1/0.5
 XMSO iref s po vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* M6: two units (2 I2, 1.0 uA at tt) for iok, behind a switch on s like the output's: the copy
+* flows only while s is low, so neither the kick nor a ramp-coupled s can fake a running loop.
+* Two units, so the sense node rises within about 0.3 us of the loop's start (one unit took
+* 1 us at ss_cold, and the start-up precharge overshot the line 14-fold meanwhile); once it
+* has risen they carry only the sense string's 0.13-0.2 uA.
+XMP6_0 pk pg vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP6_1 pk pg vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMSK iok s pk vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- Start-up: draws nothing once running (s = 0; MSI below threshold, 13 pA at ff_hot) ----
 * s: preset to vdda in power-down (MPRE), coupled up by a supply ramp (MCC, 0.28 pF),
@@ -81,5 +91,5 @@ XMIP pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=
 XMIN pdb pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 Cw_ng ng vssa 10f   $ wire load estimate: gate line across the 11 pair units, about 100 um
-Cw_pg pg vssa 5f    $ wire load estimate: PMOS gate line over 6 units, about 50 um
+Cw_pg pg vssa 5f    $ wire load estimate: PMOS gate line over 11 units, about 50 um
 .ends bugosc_ref

@@ -1,11 +1,18 @@
 * bugosc_sense: bias_ok sense, start-up precharge and power-down inverter of bugosc (the
 * schematic leaf beside the drawn core; it was part of the core before the core was drawn).
-* Ports: vdda vssa pd iref sd bias_ok pd_b.
+* Ports: vdda vssa pd iref sd iok bias_ok pd_b.
 *   pd: 0 = run, vdda = power-down.  pd_b: its complement, for the core's PMOS clamps.
 *   iref: the mirror's gate line (the precharge drives it).  sd: the sense diode, sunk by the
-*   core's two sense units.  bias_ok: 1 once the mirror conducts; clears the qualifier.
+*   core's two sense units.  iok: the reference's own running current (bugosc_ref, one unit).
+*   bias_ok: 1 once the mirror conducts and the reference runs; 0 clears the qualifier.
+* bias_ok = (sx high) AND (rx high).  sx: the mirror conducts (latched: the start-up precharge
+* runs once a wake-up).  rx: the reference itself runs.  The precharge alone makes the mirror
+* conduct from vdda of about 1.0 V in a supply ramp, before the reference can (about 1.25-1.3 V
+* at ss_cold): sx then set too early, stopped the precharge and left the line to collapse
+* (design review C5, D4).  With rx in the AND, the precharge holds the line until the reference
+* runs.  rx is not latched: should the reference stop, bias_ok falls and the precharge runs again.
 * Hand-written (moved as it was from the core's generator). Wire loads (Cw_*) are estimates.
-.subckt bugosc_sense vdda vssa pd iref sd bias_ok pd_b
+.subckt bugosc_sense vdda vssa pd iref sd iok bias_ok pd_b
 
 * ---- power-down inverter: pd_b for the PMOS clamps; long channel ----
 XMPDI pd_b pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -56,13 +63,54 @@ XMKP pds5 sxb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 * Power-down: sd clamped to vdda (copies off), sx to vssa: both at a rail, bias_ok = 0.
 XMCSD sd pd_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.6 l=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMCSX sx pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.6 l=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78
-* Squaring: two inverters.  The first is skewed (strong PMOS, long NMOS: trips near 0.7 vdda), so
+* Squaring: an inverter and the NOR below.  The inverter is skewed (strong PMOS, long NMOS: trips near 0.7 vdda), so
 * the coupling that lifts sx during a ramp can't set the keeper off; the copies drive sx to vdda.
 XMPQ1 sxb sx vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNQ1 sxb sx vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPQ2 bias_ok sxb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNQ2 bias_ok sxb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Cw_sx sx vssa 2f   $ wire load estimate
+
+* ---- rx (the iok node): the reference runs.  iok (2 I2: 0.7-1.2 uA over the corners) pulls it up against a
+* bias-free string of 24 x 0.42/15 NMOS with gates at vdda (about a quarter of the sx string's
+* 0.53-0.76 uA: 0.13-0.2 uA, the most at 1.98 V): rx rises once the reference gives more than
+* about 30 % of its current at the worst corner (a loop that runs at all runs near its final
+* current: it has no stable state between).  Power-on: a gate capacitor holds rx low; power-
+* down: clamped to vssa (iok is off then too).
+XMRS0 iok vdda rs0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRS1 rs0 vdda rs1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRS2 rs1 vdda rs2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRS3 rs2 vdda rs3 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRS4 rs3 vdda rs4 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRS5 rs4 vdda rs5 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRS6 rs5 vdda rs6 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRS7 rs6 vdda rs7 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRS8 rs7 vdda rs8 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRS9 rs8 vdda rs9 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRS10 rs9 vdda rs10 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRS11 rs10 vdda rs11 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRS12 rs11 vdda rs12 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRS13 rs12 vdda rs13 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRS14 rs13 vdda rs14 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRS15 rs14 vdda rs15 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRS16 rs15 vdda rs16 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRS17 rs16 vdda rs17 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRS18 rs17 vdda rs18 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRS19 rs18 vdda rs19 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRS20 rs19 vdda rs20 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRS21 rs20 vdda rs21 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRS22 rs21 vdda rs22 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRS23 rs22 vdda vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCRXC vssa iok vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCRX iok pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.6 l=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* squaring, skewed like sx's first inverter (trips near 0.7 vdda)
+XMPR1 rxb iok vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNR1 rxb iok vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Cw_iok iok vssa 2f   $ wire load estimate
+
+* ---- bias_ok = NOR(sxb, rxb): series PMOS twice the width of the single inverter's
+XMPN1 bon sxb vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMPN2 bias_ok rxb bon vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNN1 bias_ok sxb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNN2 bias_ok rxb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- start-up precharge: PMOS pair into the gate line while pd = 0 and bias_ok = 0 ----
 * 4/1 each: about 25 uA, brings the 12.6 pF line to its final voltage in 0.1-0.3 us and

@@ -19,9 +19,11 @@ def nearest(f0, df, df2=0.0):
     return min(range(64), key=lambda c: abs(f0 + df * c + df2 * c * c - 8e6))
 
 
-def run_case(tmp_path, f0, df, df2=0.0, clock_line=None):
+def run_case(tmp_path, f0, df, df2=0.0, clock_line=None, meas=None):
     text = CASE.read_text()
     text = text.replace("../../benches/trim_windows.ctl", str(SEARCH))
+    if meas is not None:
+        text = re.sub(r"^let tw_meas = .*$", f"let tw_meas = {meas}", text, flags=re.M)
     text = re.sub(r"^\.param F0=.*$", f".param F0={f0} DF={df} DF2={df2}", text, flags=re.M)
     if clock_line is not None:
         text = re.sub(r"^Bclk .*$", clock_line, text, flags=re.M)
@@ -102,3 +104,33 @@ def test_list_mode_measures_each_code(tmp_path):
     got = [float(v) for v in re.findall(r"^fl\[\d\] = (\S+)$", run.stdout, re.M)]
     want = [(4.6e6 + 0.143e6 * c) / 1e6 for c in (15, 16, 31, 32, 47, 48)]
     assert got == pytest.approx(want, rel=2e-3)
+
+
+def test_drifting_window_is_an_error(tmp_path):
+    # The frequency still moving through the window (1 % a microsecond, so the halves of a 2 us
+    # window differ by about 1 %) must stop the run, not give a number.
+    case = CASE.read_text().replace("../../benches/trim_windows.ctl", str(SEARCH))
+    case = re.sub(r"^Bph .*$", "Bph 0 ph i = 1e-9 * (F0 + DF * v(code)) * (1 + 1e4 * time)",
+                  case, flags=re.M)
+    deck = tmp_path / "drift.sp"
+    deck.write_text(case)
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=120)
+    out = run.stdout + run.stderr
+    assert run.returncode != 0, out
+    assert "not settled" in out
+
+
+def test_settled_window_passes_the_check(tmp_path):
+    # The same oscillator without drift: the check passes and prints a small halves difference.
+    rc, code, _, out = run_case(tmp_path, 4.6e6, 0.143e6)
+    assert rc == 0, out
+    diffs = [float(x) for x in re.findall(r"settle_pct (\S+)", out)]
+    assert diffs and max(diffs) < 0.05
+
+
+def test_too_few_periods_is_an_error(tmp_path):
+    # A window holding fewer than three whole periods (0.6 us at about 4 MHz) can't be judged.
+    rc, code, _, out = run_case(tmp_path, 2.0e6, 0.05e6, meas="0.6u")
+    assert rc != 0, out
+    assert "fewer than three whole periods" in out

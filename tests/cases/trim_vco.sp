@@ -19,7 +19,7 @@ Bclk clk_ring 0 v = 0.9 + 0.9 * tanh(20 * sin(2 * 3.14159265358979 * v(ph)))
 set num_threads=1
 set tw_clk = clk_ring
 let tw_run = 0.5u
-let tw_meas = 0.8u
+let tw_meas = 2u
 let tw_vhi = 1.8
 let tw_vset = 1.8
 let tw_search = 1
