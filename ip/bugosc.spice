@@ -11,10 +11,10 @@
 
 .subckt bugosc_analog vdda vssa pd trim0 trim1 trim2 trim3 trim4 trim5 idac vbp vbn ring_in
 + ring_out clk_ring bias_ok filt
-Xref vdda vssa pd iref bugosc_ref
+Xref vdda vssa pd iref iok bugosc_ref
 Xcore vdda vssa pd pd_b iref sd trim0 trim1 trim2 trim3 trim4 trim5 idac vbp vbn ring_in ring_out
 + bugosc_core
-Xsense vdda vssa pd iref sd bias_ok pd_b bugosc_sense
+Xsense vdda vssa pd iref sd iok bias_ok pd_b bugosc_sense
 Xdecap vdda vssa vbp vbn bugosc_decap
 Xrest vdda vssa pd bias_ok vbp vbn ring_out clk_ring bugosc_restore
 Cw_iref iref vssa 5f   $ wire load estimate: reference to mirror, about 50 um of metal 1
