@@ -4,7 +4,8 @@ mirror_dc: DC output current of the binary-weighted trim mirror at all 64 codes
 * Circuit: bugosc_analog with a 0 V ammeter between the vbp diode and idac (the mirror's summed
 * output), the ring opened with stage 1's input held low (a DC run needs no oscillation), clk_ring
 * loaded as in the macro. Trim pins through 50 ohm.
-* Measured: i(vam) at each code from an operating point; step(c) = I(c+1) / I(c) - 1 for
+* Measured: i(vam) at each code from a DC sweep of the code (the same operating points as one
+* op a code, a third of the CPU: identical to six digits at tt); step(c) = I(c+1) / I(c) - 1 for
 * c = 0..62. Also printed: the code of the largest step (its lower code), the first step I(1)/I(0)
 * - 1, and I(0) and I(63) in uA. An operating point whose reference did not start (I(0) under
 * 0.2 uA) stops the run with an error.
@@ -12,12 +13,15 @@ mirror_dc: DC output current of the binary-weighted trim mirror at all 64 codes
 Vsupa vdda 0 {vdd}
 Vpd pd_s 0 0
 Rpd pd_s pd 50
-Vtrim0 t0_s 0 0
-Vtrim1 t1_s 0 0
-Vtrim2 t2_s 0 0
-Vtrim3 t3_s 0 0
-Vtrim4 t4_s 0 0
-Vtrim5 t5_s 0 0
+* the trim pins: the code, a bench voltage swept 0..63 by a DC sweep, decoded into six levels
+* (bench stimulus, through 50 ohm like any pin driver); each step starts from the last solution
+Vcode code 0 0
+Btrim0 t0_s 0 v = {vdd} * (floor(v(code) / 1 + 1e-6) - 2 * floor(v(code) / 2 + 1e-6))
+Btrim1 t1_s 0 v = {vdd} * (floor(v(code) / 2 + 1e-6) - 2 * floor(v(code) / 4 + 1e-6))
+Btrim2 t2_s 0 v = {vdd} * (floor(v(code) / 4 + 1e-6) - 2 * floor(v(code) / 8 + 1e-6))
+Btrim3 t3_s 0 v = {vdd} * (floor(v(code) / 8 + 1e-6) - 2 * floor(v(code) / 16 + 1e-6))
+Btrim4 t4_s 0 v = {vdd} * (floor(v(code) / 16 + 1e-6) - 2 * floor(v(code) / 32 + 1e-6))
+Btrim5 t5_s 0 v = {vdd} * (floor(v(code) / 32 + 1e-6) - 2 * floor(v(code) / 64 + 1e-6))
 Rt0 t0_s trim0 50
 Rt1 t1_s trim1 50
 Rt2 t2_s trim2 50
@@ -32,21 +36,24 @@ Xan vdda 0 pd trim0 trim1 trim2 trim3 trim4 trim5 idac vbp vbn ring_in ring_out 
 * filt: the bias filter's bypass closed (0) for start-up and frequency windows
 Vfilt filt 0 0
 Cload clk_ring 0 21f   $ estimate: two dlclkp_1 CLK pins and seven flops (Liberty)
+.nodeset v(bias_ok)={vdd}
 .control
 set num_threads=1
-let vh = @vsupa[dc]
 let imir = vector(64)
+let bok = vector(64)
+dc vcode 0 63 1
+let ic = i(vam)
+let vb = v(bias_ok)
 let c = 0
 while c lt 64
-  alter @vtrim0[dc] = vh * (floor(c / 1) - 2 * floor(c / 2))
-  alter @vtrim1[dc] = vh * (floor(c / 2) - 2 * floor(c / 4))
-  alter @vtrim2[dc] = vh * (floor(c / 4) - 2 * floor(c / 8))
-  alter @vtrim3[dc] = vh * (floor(c / 8) - 2 * floor(c / 16))
-  alter @vtrim4[dc] = vh * (floor(c / 16) - 2 * floor(c / 32))
-  alter @vtrim5[dc] = vh * (floor(c / 32) - 2 * floor(c / 64))
-  op
-  let imir[c] = i(vam)
+  let imir[c] = ic[c]
+  let bok[c] = vb[c]
   let c = c + 1
+end
+* bias_ok low at any code means the start-up precharge is on in that solution: not the mirror
+if vecmin(bok) lt @vsupa[dc] / 2
+  echo "mirror_dc: error: bias_ok low in the operating point at some code (the precharge on)"
+  quit 1
 end
 if imir[0] lt 0.2u
   echo "mirror_dc: error: I(0) is $&imir[0] A: the reference did not start in the operating point"

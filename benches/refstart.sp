@@ -13,6 +13,10 @@ refstart: start-up of the self-biased reference, seen at the mirror's output cur
 *   (enable high); ramp_us is the time from the end of the ramp to the last exit from the band
 *   (settled value: the mean over 20-22 us).
 * Also printed: the settled currents, and the largest overshoot above the settled value in %.
+* The start-up cases run with a 5 ns ceiling on the time step (the ring is open; the simulator's
+* own error control still shortens the steps at every edge): at tt, code 30, enable_us and ramp_us
+* were 1.9125 and 2.0236 us at a 1 ns ceiling, 1.9090 and 2.0239 at 5 ns, for a fifth of the CPU
+* (hand runs of this deck).
 .include ../ip/bugosc.spice
 Vsupa vdda_s 0 {vdd}
 Vramp vdda vdda_s pwl(0 0)
@@ -74,7 +78,7 @@ let pe[3] = v_corner
 let pe[4] = 100.1n
 let pe[5] = 0
 alter @vpd[pwl] = pe
-tran 1n 12u
+tran 5n 12u
 meas tran m_set avg i(vam) from=10u to=12u
 let i_set_en = m_set
 let dev = abs(i(vam) / m_set - 1)
@@ -94,7 +98,7 @@ let pp = vector(2)
 let pp[0] = 0
 let pp[1] = 0
 alter @vpd[pwl] = pp
-tran 1n 22u
+tran 5n 22u
 meas tran m_set avg i(vam) from=20u to=22u
 let i_set_ramp = m_set
 let dev = abs(i(vam) / m_set - 1)

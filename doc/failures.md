@@ -1,9 +1,10 @@
 # bugosc design failures
 
-One entry a failure met while designing: what failed, its cause, its fix. Every figure here is
-from schematic simulation (nothing is drawn yet), in one of two kinds of run, named in each entry:
-a hand run (a block's own plain ngspice deck with the kit's corner models, kept outside the
-repository) or a bench of the project's (`signoff sim signoff/bugosc.toml BENCH --corner C`).
+One entry a failure met while designing: what failed, its cause, its fix. Each entry names its
+run: a hand run (a block's own plain ngspice deck with the kit's corner models, or a copy of a
+bench's deck, kept outside the repository), a bench of the project's (`signoff sim
+signoff/bugosc.toml BENCH --corner C`), or a layout check (`signoff run signoff/core.toml`).
+Figures are from the schematic unless an entry says extracted.
 
 ## Qualifier: pd glitched low in the first cycles of a run
 Run: hand runs of the qualifier in d_cosim with the kit cells as transistors, tt; Icarus.
@@ -160,3 +161,66 @@ and the same at reltol 1e-4.
   default reltol of 1e-3: a Newton solution on the wrong side of the latch's keeper, after a
   0.65 ns step. The same run at reltol 1e-4 holds the latch and shows no glitch.
 - Fix: the macro and pd benches run their transients at reltol 1e-4 (about twice the steps).
+
+## Trim windows: a settled window judged unsettled
+Run: `signoff sim signoff/bugosc.toml refstart --corner ss_cold` (sample 1), then a hand run of
+its deck printing 29 single periods at code 24.
+- Failed: the first settling check (last period of a window against its first, 0.1 %) stopped a
+  run whose frequency was settled: 0.18 %.
+- Cause: single periods scatter with the simulator's time step: 142.34 to 142.73 ns (0.27 % peak
+  to peak) around a steady 142.55 ns at ss, 27 C.
+- Fix: the check compares the mean periods of the window's two halves, within 0.3 %; a window
+  must hold at least three whole periods (coverage's windows grew to 1.5 us for code 0).
+
+## Sense: the reference's current wired to nothing
+Run: hand run of the refstart deck's operating point, ss_cold sample 1, after the sense gained
+its reference arm.
+- Failed: bias_ok 0 in the operating point, the start-up precharge on, 117 uA from vdda, and
+  clk_ring held low, so the trim search found no clock edge.
+- Cause: the new sense string and its inverter hung on a node named rx, while the reference's
+  copy came in on the port iok: nothing pulled rx up.
+- Fix: the sense node is the port iok itself.
+
+## bias_ok armed by one unit of the reference came 0.7 us late
+Run: `signoff sim signoff/bugosc.toml refstart --corner ss_cold` (5 samples), then a hand run of
+sample 1's enable case.
+- Failed: the enable case took 3.93-4.11 us against 1.79-2.03 us before (limit 5 us).
+- Cause: one unit (0.35 uA at ss_cold) charged the sense node (about 60 fF with its power-on
+  capacitor) against the string: bias_ok rose at 1.19 us instead of 0.49 us, and the start-up
+  precharge meanwhile overshot the gate line 14-fold (30 uA from the mirror).
+- Fix: two units and a power-on capacitor of a fifth the size: the reference's arm now rises at
+  0.41 us, before the mirror's (0.49 us); enable 1.79-2.03 us, ramp 1.96-2.20 us at ss_cold.
+
+## Layout: core bench vectors lost after a second operating point
+Run: `signoff run signoff/core.toml`.
+- Failed: the core bench gave `RHS "ihi / ilo" invalid`.
+- Cause: a vector made after the first `op` lives in that op's plot, gone after the second.
+- Fix: the vector is made before the first `op`.
+
+## Layout: l = 0.15 devices broke li spacing
+Run: `signoff run` of kind analog on a scratch copy with a mock filter device.
+- Failed: li.3 in both DRC decks.
+- Cause: the source and drain li strips were 0.11 um apart.
+- Fix: each strip passes its licons by 0.08 um on its outer side only.
+
+## Layout: a long device too far from its tap
+Run: the same scratch copy, Magic DRC.
+- Failed: LU.3 ("P-diff distance to N-tap") on a device with L = 20.
+- Cause: the top of its diffusion lay more than 15 um from its only tap.
+- Fix: a device taller than 13 um gets a tap up its side too.
+
+## Layout: neighbouring PMOS wells no longer abutting
+Run: the same scratch copy, both DRC decks.
+- Failed: nwell.2a after the side-tap fix.
+- Cause: the side tap widened one well so that it no longer abutted the next.
+- Fix: each well reaches the next device's well; PMOS on different bodies sit 1.3 um apart.
+
+## Extracted ring 15 % slower than the schematic
+Run: hand run of the extracted core alone (`signoff run signoff/core.toml` netlist), ring
+closed, ss at 27 C, 1.8 V.
+- Failed: code 0 fell from 4.925 to 4.170 MHz (-15.3 %), code 63 from 13.82 to 11.78 MHz
+  (-14.7 %), extracted against schematic.
+- Cause: each ring node spans its own switches, a PMOS and an NMOS starve device and the next
+  stage's switches (about 35 um of met2 on 0.24 um spaced buses, about 0.19 fF/um of coupling):
+  8.6-9.8 fF a node against the 3 fF once estimated (and none since the block was drawn).
+- Fix so far: stage-wise placement, nodes on the nearest tracks, shared tracks, 0.75 um pitch.
