@@ -6,7 +6,10 @@ pd: power-down current on the analog supply after running at code 63
 * the qualifier parks the analog blocks. i_pd_na is the mean current into vdda from 2 to 3 us
 * after en falls, from this transient (an operating point could leave latches undefined).
 * Also printed: the mean over 0.5-0.6 us after en falls, the vddd current over 2-3 us, and
-* clk_ok and clk_out after 3 us (both must sit low: out_parked = 1).
+* clk_ok and clk_out after 3 us (both must sit low: out_parked = 1). The run lasts long enough
+* (6.8 us at code 63) for the qualifier to put the vbp filter in (filt, 31 counted cycles) before
+* en falls, so the stop takes it out again; vbpf_park_mv is the filter node's distance from vdda
+* (parked through its closed bypass) and filt_end its control, 3 us after en falls.
 .include ../ip/bugosc.spice
 .model bugosc_qual_cosim d_cosim(simulation="$ROOT/build/cosim/bugosc_qual_cosim.so" delay=300p)
 Vsupa vdda 0 {vdd}
@@ -34,6 +37,9 @@ meas tran i_a05 avg i(vsupa) from=7.5u to=7.6u
 meas tran i_d avg i(vsupd) from=9u to=10u
 meas tran ok_end max v(clk_ok) from=10u to=10.2u
 meas tran out_end max v(clk_out) from=10u to=10.2u
+meas tran filt_on max v(xdut.filt) from=6u to=7u
+meas tran filt_end max v(xdut.filt) from=10u to=10.2u
+meas tran vbpf_end find v(xdut.xan.vbpf) at=10u
 let i_pd_na = -i_a * 1e9
 let i_pd_05_na = -i_a05 * 1e9
 let i_pd_vddd_na = -i_d * 1e9
@@ -42,5 +48,9 @@ echo "i_pd_na = $&i_pd_na"
 echo "i_pd_0p5us_na = $&i_pd_05_na"
 echo "i_pd_vddd_na = $&i_pd_vddd_na"
 echo "out_parked = $&out_parked"
+let vbpf_park_mv = (@vsupa[dc] - vbpf_end) * 1e3
+echo "filt_before_stop = $&filt_on"
+echo "filt_end = $&filt_end"
+echo "vbpf_park_mv = $&vbpf_park_mv"
 .endc
 .end

@@ -1,6 +1,6 @@
 // bugosc_logic: the wake-up qualifier with its two kit clock gates; the block the OpenROAD
 // flow hardens on sky130_fd_sc_hd.
-// Ports: en_b bias_ok clk_ring -> gclk clk_ok pd.
+// Ports: en_b bias_ok clk_ring -> gclk clk_ok pd filt.
 // gclk = clk_ring & (gate_en latched while clk_ring is low): whole pulses only.
 // Hand-written.
 //
@@ -13,7 +13,8 @@ module bugosc_logic (
     input  logic clk_ring,  // ring clock, ungated
     output logic gclk,      // gated clock to bugosc_outbuf
     output logic clk_ok,    // 1 once 16 edges are counted and gclk runs
-    output logic pd         // power-down to the analog blocks, 1 = parked
+    output logic pd,        // power-down to the analog blocks, 1 = parked
+    output logic filt       // 1 = the core's vbp filter in (its bypass open)
 );
 
   logic gate_en;
@@ -28,7 +29,8 @@ module bugosc_logic (
       .gate_en (gate_en),
       .clk_ok  (clk_ok),
       .pd      (pd),
-      .cnt_en  (cnt_en)
+      .cnt_en  (cnt_en),
+      .filt    (filt)
   );
 
   sky130_fd_sc_hd__dlclkp_1 u_cnt_gate (

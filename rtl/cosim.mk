@@ -9,7 +9,7 @@
 #                one library it made to bugosc_qual_cosim.so.
 # Decks load it with (vector MSB first in the brackets, see rtl/bugosc_qual_cosim.sv):
 #   .model qual_model d_cosim simulation="<path>/build/cosim/bugosc_qual_cosim.so" delay=...
-#   aqual [clk_ring cnt_clk bias_ok en_b] [gate_en clk_ok pd cnt_en] qual_model
+#   aqual [clk_ring cnt_clk bias_ok en_b] [gate_en clk_ok pd cnt_en filt] qual_model
 # Hand-written.
 
 NGSPICE ?= ngspice

@@ -24,3 +24,38 @@ def test_core_units_are_separate_instances():
         sw = [ln for ln in text.splitlines() if ln.startswith(f"XMS_t{bit}_")]
         assert len(sw) == 2 ** bit
         assert all(f" trim{bit} " in ln for ln in sw)
+
+
+def _devices():
+    text = (ROOT / "ip" / "bugosc_core.spice").read_text()
+    return [ln.split() for ln in text.splitlines() if ln.startswith("X")]
+
+
+def test_starve_gates_and_vbn_leg_on_the_filtered_node():
+    devs = {d[0]: d for d in _devices()}
+    # X name, d g s b: the five PMOS starve devices and the vbn leg's PMOS take vbpf, the diode vbp
+    for i in range(1, 6):
+        assert devs[f"XMRPS{i}"][2] == "vbpf"
+    assert devs["XMPL"][2] == "vbpf"
+    assert devs["XMPD"][1:3] == ["vbp", "vbp"]
+
+
+def test_filter_devices_are_grouped_and_series_element_joins_vbp_to_vbpf():
+    devs = _devices()
+    # every device on vbpf or on the bypass gates, other than the starve and vbn-leg PMOS, is XMF*
+    for d in devs:
+        nets = d[1:5]
+        if ("vbpf" in nets or "byp" in nets or "byp_b" in nets or "fg" in nets) \
+                and not d[0].startswith(("XMRPS", "XMPL")):
+            assert d[0].startswith("XMF"), d[0]
+    series = [d for d in devs if d[0].startswith("XMFR")]
+    assert series, "no series element"
+    # a chain from vbp to vbpf: drain of the first is vbp, source of the last is vbpf, gates vdda
+    assert series[0][1] == "vbp" and series[-1][3] == "vbpf"
+    for a, b in zip(series, series[1:]):
+        assert a[3] == b[1]
+    assert all(d[2] == "vdda" for d in series)
+    # the bypass joins vbp and vbpf; the filter's MOS capacitors sit between vbpf and vdda
+    assert any(d[0] == "XMFBN" and {d[1], d[3]} == {"vbp", "vbpf"} for d in devs)
+    caps = [d for d in devs if d[0].startswith("XMFC")]
+    assert caps and all(d[2] == "vbpf" and d[1] == d[3] == d[4] == "vdda" for d in caps)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out ip/bugosc_core.spice, the drawn core of bugosc: trim mirror, bias legs and ring.
+"""Types out ip/bugosc_core.spice, the drawn core of bugosc: trim mirror, bias legs, filter, ring.
 
 The mirror is a regular array of separate unit instances (one per unit, so that each unit
 draws its own mismatch); this script writes it so that the netlist and the unit count
@@ -23,7 +23,23 @@ RSWP = (1.0, 0.3)       # ring PMOS switch
 RSWN = (0.5, 0.3)       # ring NMOS switch
 CAPP = (2.0, 5.25)      # ring node MOS capacitor, PMOS gate to vdda
 N_STAGES = 5
-
+# ---- vbp filter (design review C3, D1, D2, D5); every device named XMF* ----
+FR = (0.5, 20.0)        # series element: NMOS in triode, gate at vdda (carries no DC current)
+N_FR = 8                # of them in series
+FC = (10.0, 10.0)       # filter capacitor: PMOS, gate on vbpf, source/drain/body at vdda
+N_FC = 6                # of them
+FBN = (0.84, 0.5)       # bypass transmission gate, NMOS
+FBP = (0.84, 0.5)       # bypass transmission gate, PMOS
+FBND = (0.42, 0.5)      # half-size dummies on the filter side (charge injection)
+FBPD = (0.42, 0.5)
+FLOG_N = (0.42, 0.5)    # NAND and inverter that make the bypass gates
+FLOG_P = (0.42, 0.5)
+N_FK = 4                # fast-charge sense: a stack of N_FK PMOS like the vbp diode (PDIODE)
+N_FU = 2                # fast-charge reference: N_FU units (UNIT, each with its SW) on the gate line
+FCLAMP = (0.42, 0.5)    # comparator node clamp in power-down
+FINV_P = (0.42, 1.0)    # comparator inverter
+FINV_N = (0.42, 1.0)
+FSINK = (1.0, 1.0)      # fast-charge sink and its two enables in series
 
 def geo(w):
     """ad/as/pd/ps for a single-finger device of width w (0.29 um diffusion)."""
@@ -48,16 +64,108 @@ def unit_with_switch(tag, drain, sw_gate, lines):
     lines.append(nmos(f"MS_{tag}", f"s_{tag}", sw_gate, "vssa", "vssa", SW))
 
 
+def filter_block(L):
+    """The vbp filter: series element, capacitor, bypass, and the fast charge at the wake-up."""
+    a = L.append
+    a("* ---- vbp filter (design review C3, D1, D2, D5): vbp diode -> series element -> vbpf ----")
+    a("* The five PMOS starve gates and the vbn leg's PMOS sit on vbpf.  At ss_cold_hi the period's")
+    a("* bias noise was white noise of the reference and mirror up to f/2; the filter's pole keeps")
+    a("* it below about 10 kHz.  Hand runs (schematic, 8 MHz code, bypass open, .ac and .noise of")
+    a("* v(vbpf) from 1 kHz to f/2): pole 11.7 kHz at ss_cold_hi, 13.4 kHz at ss_cold, 9.3 kHz at tt,")
+    a("* 6.9 kHz at ff_hot (time constant 14-23 us); noise 32 uV rms at ss_cold_hi against 75 uV")
+    a("* bypassed, of which the series element's kT/C (about 6.5 pF in all on vbpf) is 22 uV.")
+    a(f"* Series element: {N_FR} NMOS {FR[0]:g}/{FR[1]:g} in series, gates at vdda, in triode with no DC current:")
+    a("* 0.26-0.68 Mohm each over the corners (2.1-5.4 Mohm in all).  MOS only, so the drawn core")
+    a("* stays MOS; L = 20 is the models' longest, and W = 0.42 at L = 20 is refused by the ss")
+    a("* models (Pclm < 0).  An NMOS rather than a PMOS: with its gate at vdda its VGS is the diode's")
+    a("* VSG (0.8-1.3 V), where a PMOS with its gate at vssa would see only vbp (0.38-0.9 V), hundreds")
+    a("* of Mohm at ss.  Each internal node's junctions (the simulator's gmin) pull vbpf by 35-90 uV")
+    a("* (0.05-0.13 % at 14.6 /V) with the bypass open; fewer, longer devices would cut it, but no")
+    a("* model is longer.")
+    nodes = ["vbp"] + [f"fr{k}" for k in range(1, N_FR)] + ["vbpf"]
+    for k in range(N_FR):
+        a(nmos(f"MFR{k + 1}", nodes[k], "vdda", nodes[k + 1], "vssa", FR))
+    a(f"* Capacitor: {N_FC} PMOS {FC[0]:g}/{FC[1]:g}, gate on vbpf, to vdda (the starve devices' source, so their VSG")
+    a("* holds as vdda moves): 5.4-6.5 fF/um2 at the diode's VSG (in inversion), about 3.8 pF; with")
+    a("* bugosc_decap's 0.6 pF and the gates on vbpf, about 6 pF.  Its kT/C is the largest term left")
+    a("* (22 uV: 56 ps through the period sensitivity of 14.6 /V at ss_cold_hi; all of v(vbpf), 82 ps).")
+    a("* A larger capacitor lowers it, but while bypassed the node follows the diode with its")
+    a("* capacitance over the diode's gm (32-34 uS at every corner, hand .ac): 0.18 us here, 0.35 us")
+    a("* at 10 pF, which the wake-up's gated periods wait for, after the mirror line's own recovery")
+    a("* from the start-up precharge (at ss_cold_hi, 8 MHz code, the ring's period came within 2 %")
+    a("* 1.0 us later than with no filter at 10 pF, 0.35 us later at 6 pF: hand runs of the analog")
+    a("* part's wake-up, schematic).")
+    a("* A PMOS gate capacitor holds little charge above its threshold, so the wake-up moves little.")
+    for k in range(N_FC):
+        a(pmos(f"MFC{k + 1}", "vdda", "vbpf", "vdda", "vdda", FC))
+    a("* Bypass: closed (byp = 1) while pd = 1 or filt = 0; open (the filter in) once the qualifier")
+    a("* raises filt, 15 cycles after clk_ok.  byp = NAND(filt, pd_b); byp_b its complement.")
+    a(pmos("MFLP1", "byp", "filt", "vdda", "vdda", FLOG_P))
+    a(pmos("MFLP2", "byp", "pd_b", "vdda", "vdda", FLOG_P))
+    a(nmos("MFLN1", "byp", "filt", "fln", "vssa", FLOG_N))
+    a(nmos("MFLN2", "fln", "pd_b", "vssa", "vssa", FLOG_N))
+    a(pmos("MFLP3", "byp_b", "byp", "vdda", "vdda", FLOG_P))
+    a(nmos("MFLN3", "byp_b", "byp", "vssa", "vssa", FLOG_N))
+    a(f"* Transmission gate {FBN[0]:g}/{FBN[1]:g} n and p (vbp runs from 0.38 V at ss_cold to 0.9 V at ff_hot, where the")
+    a("* NMOS alone is weak): 4.4-9.5 kohm (hand .ac), below the diode's 1/gm (30 kohm), so vbpf")
+    a("* follows vbp while bypassed, and power-down's vbp clamp (MCP) parks vbpf at vdda through it.")
+    a(f"* Half-size dummies {FBND[0]:g}/{FBND[1]:g} on the vbpf side, on the opposite gate, take back the channel")
+    a("* charge each switch leaves there.  Opened with the ring held (hand run, tt) the node moved")
+    a("* 80 uV.  With the ring running, the opening comes just after a clk_ring edge (filt is the")
+    a("* qualifier's), when the restorer's starved inverter switches: with its PMOS gate on vbp that")
+    a("* kicked vbp by 3 mV, vbpf followed through the switch, and the opening froze a 0.5 mV step")
+    a("* (0.8 % of the period at ss_cold_hi); a gate ramped over 3 us did little better.  The top")
+    a("* puts the restorer's gate on vbpf: hand runs (the analog part, filt from a flip-flop on")
+    a("* clk_ring, schematic) then read the period's mean of vbpf 10-20 uV (0.02 %) from its value")
+    a("* before the opening at tt, ss_cold_hi and ff_hot.")
+    a(nmos("MFBN", "vbp", "byp", "vbpf", "vssa", FBN))
+    a(pmos("MFBP", "vbp", "byp_b", "vbpf", "vdda", FBP))
+    a(nmos("MFBND", "vbpf", "byp_b", "vbpf", "vssa", FBND))
+    a(pmos("MFBPD", "vbpf", "byp", "vbpf", "vdda", FBPD))
+    a("* Fast charge (design review D1): at a wake-up idac alone would pull the capacitor down from")
+    a("* vdda by the diode's VSG slowly (idac about 2 uA).  A sink on vbpf pulls it down until the")
+    a(f"* diode's own current law says the level is near: a stack of {N_FK} PMOS like the diode, gates on")
+    a(f"* vbp (the diode node: nothing on vbpf changes state when the bypass opens), carries about 1/{N_FK}")
+    a(f"* of the diode's current at that voltage, against {N_FU} mirror units (each with its own switch,")
+    a(f"* always on).  The sink stops when the diode would carry {N_FK * N_FU} unit currents, a quarter of")
+    a("* idac at code 0 and less at higher codes (idac = (32 + code) units): always above the final")
+    a("* level, whatever the corner, with the same device and the same units as the mirror; idac and")
+    a("* the diode finish from there.  Before the reference starts (no unit current) it stops as soon")
+    a("* as the stack conducts at all.  Enabled only while bypassed and not in power-down; the")
+    a(f"* comparator node fg is clamped low in power-down so the sink starts with the wake-up.  The two")
+    a(f"* units draw {N_FU} unit currents (0.1 uA at tt) while running; they are never switched, so that")
+    a("* no charge is kicked into the gate line when the bypass opens.  Hand runs at ss_cold_hi, 8 MHz")
+    a("* code (whole analog part): vbpf passes its final level 0.1 us after power-down is released.")
+    knodes = ["vdda"] + [f"fk{k}" for k in range(1, N_FK)] + ["fg"]
+    for k in range(N_FK):
+        a(pmos(f"MFK{k + 1}", knodes[k + 1], "vbp", knodes[k], "vdda", PDIODE))
+    for k in range(N_FU):
+        a(nmos(f"MFU{k + 1}", "fg", "iref", f"fus{k + 1}", "vssa", UNIT))
+        a(nmos(f"MFUS{k + 1}", f"fus{k + 1}", "vdda", "vssa", "vssa", SW))
+    a(nmos("MFG", "fg", "pd", "vssa", "vssa", FCLAMP))
+    a(f"* comparator inverter, long channel: fg moves slowly, so its crowbar is short")
+    a(pmos("MFIP", "fgb", "fg", "vdda", "vdda", FINV_P))
+    a(nmos("MFIN", "fgb", "fg", "vssa", "vssa", FINV_N))
+    a(f"* sink {FSINK[0]:g}/{FSINK[1]:g} with its enables (byp, pd_b) in series: tens of uA, the node in about 0.1 us;")
+    a("* L = 1 so that the stack leaks little in power-down with vdda across it")
+    a(nmos("MFS", "vbpf", "fgb", "fs1", "vssa", FSINK))
+    a(nmos("MFSE", "fs1", "byp", "fs2", "vssa", FSINK))
+    a(nmos("MFSP", "fs2", "pd_b", "vssa", "vssa", FSINK))
+
 def build():
     L = []
     a = L.append
     a("* bugosc_core: the drawn core of bugosc: 6-bit binary-weighted trim mirror (with the two")
-    a("* bias_ok sense units), vbp/vbn bias legs and the five-stage current-starved ring.")
+    a("* bias_ok sense units), vbp/vbn bias legs, the vbp filter with its bypass and fast charge, and")
+    a("* the five-stage current-starved ring.")
     a("* Ports: vdda vssa pd pd_b iref sd trim0 trim1 trim2 trim3 trim4 trim5 idac vbp vbn ring_in ring_out")
+    a("*   vbpf filt")
     a("*   pd: 0 = run, vdda = power-down; pd_b its complement (from bugosc_sense).")
     a("*   trim0..5: static code 0-63 at 0 / vdda.  sd: drain of the two sense units (to bugosc_sense).")
     a("*   iref: about 2.0 uA into the input diode.  idac/vbp and ring_in/ring_out are port pairs")
     a("*   that the top joins (a bench may meter the mirror or open the loop between them).")
+    a("*   vbpf: the filtered starve PMOS gate line (to bugosc_decap); filt: 1 = the vbp filter in")
+    a("*   (its bypass open), from the wake-up qualifier; the bypass is closed while pd = 1 whatever filt.")
     a("* I(idac) = (32 + code) iref / 40;  f = k (32 + code), k about 0.145 MHz a unit at tt, 1.8 V,")
     a("* 27 C (8.1 MHz at code 24; 4.5 MHz at code 0, 13.5 MHz at code 63).")
     a("* The bias_ok squaring, the start-up precharge and the power-down inverter are the schematic")
@@ -66,7 +174,7 @@ def build():
     a("* No estimated wire loads: the block is drawn (layout/core.py), and its extraction carries them.")
     a("* Every mirror unit is its own instance (never m=): each draws its own mismatch.")
     a(".subckt bugosc_core vdda vssa pd pd_b iref sd trim0 trim1 trim2 trim3 trim4 trim5 idac vbp")
-    a("+ vbn ring_in ring_out")
+    a("+ vbn ring_in ring_out vbpf filt")
     a("")
     a(f"* ---- trim mirror: unit W/L = {UNIT[0]:g}/{UNIT[1]:g} (30 um2): sigma of a unit's current 1.96 % at ss_cold")
     a("* (-40 C), <= 2.2 % for the 3.5 % step with all 90 samples; deep in weak inversion (gm/I 29/V at")
@@ -99,14 +207,19 @@ def build():
     a("* ---- vbp: PMOS diode that idac sinks from; vbn leg mirrors it 1:1 into the NMOS diode ----")
     a(f"* PMOS {PDIODE[0]:g}/{PDIODE[1]:g} (16 um2, |Vtp| about 1 V): VSG 1.27 V at ss_cold, code 63 (3.2 uA) leaves")
     a("* 0.35 V on the units, which need 0.04 V; L = 2 buys 0.14 V over a 4/4.  The five PMOS starve")
-    a("* devices are the same device, so I_s = idac.")
+    a("* devices are the same device, so I_s = idac; they and the vbn leg's PMOS take the filtered")
+    a("* node vbpf (below), which carries no DC current, so the DC is the diode's (design review D5:")
+    a("* the vbn leg on vbpf too, so that the falling ramps see no unfiltered vbp noise).")
     a(pmos("MPD", "vbp", "vbp", "vdda", "vdda", PDIODE))
-    a(pmos("MPL", "vbn", "vbp", "vdda", "vdda", PDIODE))
+    a(pmos("MPL", "vbn", "vbpf", "vdda", "vdda", PDIODE))
     a(f"* NMOS diode {NDIODE[0]:g}/{NDIODE[1]:g} = 80 um2 for the flicker term; the five NMOS starve devices match it.")
     a(nmos("MND", "vbn", "vbn", "vssa", "vssa", NDIODE))
-    a("* Power-down clamps: vbp to vdda, vbn to vssa (starve devices off).")
+    a("* Power-down clamps: vbp to vdda (vbpf with it, through the closed bypass), vbn to vssa")
+    a("* (starve devices off).")
     a(pmos("MCP", "vbp", "pd_b", "vdda", "vdda", SW))
     a(nmos("MCN", "vbn", "pd", "vssa", "vssa", SW))
+    a("")
+    filter_block(L)
     a("")
     a("* ---- ring: five stages PMOS starve - PMOS switch - NMOS switch - NMOS starve ----")
     a(f"* Switches {RSWP[0]:g}/{RSWP[1]:g} p and {RSWN[0]:g}/{RSWN[1]:g} n: short, so the starve devices set the slope and f")
@@ -122,7 +235,7 @@ def build():
         inn = "ring_in" if i == 1 else f"r{i - 1}"
         out = "ring_out" if i == N_STAGES else f"r{i}"
         a(f"* stage {i}")
-        a(pmos(f"MRPS{i}", f"ps{i}", "vbp", "vdda", "vdda", PDIODE))
+        a(pmos(f"MRPS{i}", f"ps{i}", "vbpf", "vdda", "vdda", PDIODE))
         a(pmos(f"MRPW{i}", out, inn, f"ps{i}", "vdda", RSWP))
         a(nmos(f"MRNW{i}", out, inn, f"ns{i}", "vssa", RSWN))
         a(nmos(f"MRNS{i}", f"ns{i}", "vbn", "vssa", "vssa", NDIODE))
