@@ -4,6 +4,8 @@
 #               then the pending list (printed whatever the verdicts; the exit status is the worst)
 PYTHON ?= python3
 PYTEST ?= $(PYTHON) -m pytest
+# The layout scripts need klayout.db: the machine's $PYTHON_EXE has it.
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test pytest signoff pending clean
@@ -15,11 +17,11 @@ ip/bugosc_core.spice: tools/gen_core.py
 
 # The drawn core: layout/core.py (klayout.db) draws every device of the core netlist.
 build/gds/bugosc_core.gds: layout/core.py ip/bugosc_core.spice
-	$(PYTHON) layout/core.py ip/bugosc_core.spice $@
+	$(LAYOUT_PYTHON) layout/core.py ip/bugosc_core.spice $@
 
 # The committed picture of the drawn core (make doc/layout.png).
 doc/layout.png: build/gds/bugosc_core.gds layout/plot.py
-	$(PYTHON) layout/plot.py $< $@
+	$(LAYOUT_PYTHON) layout/plot.py $< $@
 
 include rtl/cosim.mk
 # The qualifier with every flop at 1 at time 0, for the power-on bench (adds itself to all).

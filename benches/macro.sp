@@ -27,11 +27,12 @@ macro: the whole macro wakes, counts, ungates, puts its bias filter in, stops an
 *      T1 + Ws + 1 us en rises (wake 2)
 *      ... + Ws       en falls 5 ns after a falling clk_out edge: inside a low phase
 *      ... + 1 us     en rises (wake 3) and stays; the run ends W + 1 us later
-*    Ws = 0.5 us + 14 settled periods: clk_ok came 7-10 periods after en, so wakes 1 and 2 stop
-*    after clk_ok and before filt (the pd bench stops a run with the filter in). W = 0.6 us + 30
-*    settled periods: the synchroniser (2), the count (16) and 15 more cycles to filt (the filter
-*    in) took 22 periods at ss_cold_hi and 25 at tt from en (the first cycles run fast), so wake 3
-*    has 5 or more gated periods with the filter in before the last 1.5 us.
+*    Ws = 1.8 us + 20 settled periods: the ring starts only once the bias lines have come down
+*    (0.6-1.3 us after en at the locked corners, hand runs of the analog part), and clk_ok comes
+*    about 18.5 periods later, so wakes 1 and 2 stop after clk_ok and before filt (33 periods
+*    after the start; the pd bench stops a run with the filter in). W = 2 us + 36 settled
+*    periods: filt rises at most 1.3 us + 34 periods after en, so the last 1.5 us of wake 3 (the
+*    active-current window) have the filter in.
 * en comes from bench logic (XSPICE flip-flops taking the stop request on a clk_out edge, 100 ps
 * edges, 50 ohm), so the stop phase is set, not hoped for.
 * Figures: benches/macro_post.py reads clk_out, clk_ok, en, filt, vbpf and vbp of run 3 and the
@@ -156,10 +157,10 @@ let f_settled_mhz = 1e-6 / p_final
 echo "f_settled_mhz = $&f_settled_mhz"
 * ---- 3. the run at the corner's supply and temperature ----
 unset tw_high
-let t_w = 0.6u + 30 * p_final
-let t2 = t1 + 0.5u + 14 * p_final
+let t_w = 2u + 36 * p_final
+let t2 = t1 + 1.8u + 20 * p_final
 let t3 = t2 + 1u
-let t4 = t3 + 0.5u + 14 * p_final
+let t4 = t3 + 1.8u + 20 * p_final
 let t5 = t4 + 1u
 let t_end = t5 + t_w + 1u
 * reqh: run from T1; stop request at T1 + W (taken on a rising clk_out edge); run again from wake 2

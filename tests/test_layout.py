@@ -1,5 +1,5 @@
 """Tests of layout/core.py's own code: the netlist reader, the centroid check, and a whole draw
-of the core netlist (which needs klayout.db in python3, as `make` does)."""
+of the core netlist (which needs klayout.db in $PYTHON_EXE, or python3 without it, as `make` does)."""
 import importlib
 import os
 import re
@@ -89,7 +89,8 @@ def test_centroid_more_than_a_pitch_off_fails_either_side(pts):
 
 def draw(tmp_path, netlist):
     gds = tmp_path / "core.gds"
-    r = subprocess.run(["python3", os.path.join(ROOT, "layout", "core.py"), netlist, str(gds)],
+    r = subprocess.run([os.environ.get("PYTHON_EXE") or "python3",
+                        os.path.join(ROOT, "layout", "core.py"), netlist, str(gds)],
                        capture_output=True, text=True)
     return r, gds
 

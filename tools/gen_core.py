@@ -21,7 +21,7 @@ PDIODE = (8.0, 2.0)     # vbp diode, vbn-leg PMOS and PMOS starve devices
 NDIODE = (8.0, 10.0)    # vbn diode and NMOS starve devices (80 um2)
 RSWP = (1.0, 0.3)       # ring PMOS switch
 RSWN = (0.5, 0.3)       # ring NMOS switch
-CAPP = (2.0, 5.25)      # ring node MOS capacitor, PMOS gate to vdda
+CAPP = (2.0, 4.7)       # ring node MOS capacitor, PMOS gate to vdda
 N_STAGES = 5
 # ---- vbp filter (design review C3, D1, D2, D5); every device named XMF* ----
 FR = (0.5, 20.0)        # series element: NMOS in triode, gate at vdda (carries no DC current)
@@ -34,12 +34,6 @@ FBND = (0.42, 0.5)      # half-size dummies on the filter side (charge injection
 FBPD = (0.42, 0.5)
 FLOG_N = (0.42, 0.5)    # NAND and inverter that make the bypass gates
 FLOG_P = (0.42, 0.5)
-N_FK = 4                # fast-charge sense: a stack of N_FK PMOS like the vbp diode (PDIODE)
-N_FU = 2                # fast-charge reference: N_FU units (UNIT, each with its SW) on the gate line
-FCLAMP = (0.42, 0.5)    # comparator node clamp in power-down
-FINV_P = (0.42, 1.0)    # comparator inverter
-FINV_N = (0.42, 1.0)
-FSINK = (1.0, 1.0)      # fast-charge sink and its two enables in series
 
 def geo(w):
     """ad/as/pd/ps for a single-finger device of width w (0.29 um diffusion)."""
@@ -65,7 +59,7 @@ def unit_with_switch(tag, drain, sw_gate, lines):
 
 
 def filter_block(L):
-    """The vbp filter: series element, capacitor, bypass, and the fast charge at the wake-up."""
+    """The vbp filter: series element, capacitor and bypass."""
     a = L.append
     a("* ---- vbp filter (design review C3, D1, D2, D5): vbp diode -> series element -> vbpf ----")
     a("* The five PMOS starve gates and the vbn leg's PMOS sit on vbpf.  At ss_cold_hi the period's")
@@ -122,41 +116,23 @@ def filter_block(L):
     a(pmos("MFBP", "vbp", "byp_b", "vbpf", "vdda", FBP))
     a(nmos("MFBND", "vbpf", "byp_b", "vbpf", "vssa", FBND))
     a(pmos("MFBPD", "vbpf", "byp", "vbpf", "vdda", FBPD))
-    a("* Fast charge (design review D1): at a wake-up idac alone would pull the capacitor down from")
-    a("* vdda by the diode's VSG slowly (idac about 2 uA).  A sink on vbpf pulls it down until the")
-    a(f"* diode's own current law says the level is near: a stack of {N_FK} PMOS like the diode, gates on")
-    a(f"* vbp (the diode node: nothing on vbpf changes state when the bypass opens), carries about 1/{N_FK}")
-    a(f"* of the diode's current at that voltage, against {N_FU} mirror units (each with its own switch,")
-    a(f"* always on).  The sink stops when the diode would carry {N_FK * N_FU} unit currents, a quarter of")
-    a("* idac at code 0 and less at higher codes (idac = (32 + code) units): always above the final")
-    a("* level, whatever the corner, with the same device and the same units as the mirror; idac and")
-    a("* the diode finish from there.  Before the reference starts (no unit current) it stops as soon")
-    a("* as the stack conducts at all.  Enabled only while bypassed and not in power-down; the")
-    a(f"* comparator node fg is clamped low in power-down so the sink starts with the wake-up.  The two")
-    a(f"* units draw {N_FU} unit currents (0.1 uA at tt) while running; they are never switched, so that")
-    a("* no charge is kicked into the gate line when the bypass opens.  Hand runs at ss_cold_hi, 8 MHz")
-    a("* code (whole analog part): vbpf passes its final level 0.1 us after power-down is released.")
-    knodes = ["vdda"] + [f"fk{k}" for k in range(1, N_FK)] + ["fg"]
-    for k in range(N_FK):
-        a(pmos(f"MFK{k + 1}", knodes[k + 1], "vbp", knodes[k], "vdda", PDIODE))
-    for k in range(N_FU):
-        a(nmos(f"MFU{k + 1}", "fg", "iref", f"fus{k + 1}", "vssa", UNIT))
-        a(nmos(f"MFUS{k + 1}", f"fus{k + 1}", "vdda", "vssa", "vssa", SW))
-    a(nmos("MFG", "fg", "pd", "vssa", "vssa", FCLAMP))
-    a(f"* comparator inverter, long channel: fg moves slowly, so its crowbar is short")
-    a(pmos("MFIP", "fgb", "fg", "vdda", "vdda", FINV_P))
-    a(nmos("MFIN", "fgb", "fg", "vssa", "vssa", FINV_N))
-    a(f"* sink {FSINK[0]:g}/{FSINK[1]:g} with its enables (byp, pd_b) in series: tens of uA, the node in about 0.1 us;")
-    a("* L = 1 so that the stack leaks little in power-down with vdda across it")
-    a(nmos("MFS", "vbpf", "fgb", "fs1", "vssa", FSINK))
-    a(nmos("MFSE", "fs1", "byp", "fs2", "vssa", FSINK))
-    a(nmos("MFSP", "fs2", "pd_b", "vssa", "vssa", FSINK))
+    a("* No fast charge of vbpf (design review D1).  A sink ended by a replica level (a PMOS stack")
+    a("* like the diode against two mirror units) was tried: at a wake-up from a long power-down the")
+    a("* units carry the start-up precharge's overshoot of the gate line (several times their final")
+    a("* current), so the sink ran far past the level (vbpf 0.38 V against 0.65 V at tt) and the ring")
+    a("* started 5 times too fast: 8 % period error at clk_ok (macro bench, tt).  Without it the")
+    a("* same overshoot of idac pulls vbpf down, and the ring starts only once vbpf and vbn are near")
+    a("* their levels, so the qualifier's 18 cycles after bias_ok are counted on settled bias: hand")
+    a("* runs of the analog part (8 MHz code, pd released after a long power-down, schematic): ring")
+    a("* start 0.6 us after pd falls at ss_cold_hi, 0.9 us at tt, 1.3 us at ss_cold, 0.7 us at")
+    a("* ff_hot; the 18th period within 0.05 % of final at all four.")
+    L.append("")
 
 def build():
     L = []
     a = L.append
     a("* bugosc_core: the drawn core of bugosc: 6-bit binary-weighted trim mirror (with the two")
-    a("* bias_ok sense units), vbp/vbn bias legs, the vbp filter with its bypass and fast charge, and")
+    a("* bias_ok sense units), vbp/vbn bias legs, the vbp filter with its bypass, and")
     a("* the five-stage current-starved ring.")
     a("* Ports: vdda vssa pd pd_b iref sd trim0 trim1 trim2 trim3 trim4 trim5 idac vbp vbn ring_in ring_out")
     a("*   vbpf filt")

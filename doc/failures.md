@@ -224,3 +224,20 @@ closed, ss at 27 C, 1.8 V.
   stage's switches (about 35 um of met2 on 0.24 um spaced buses, about 0.19 fF/um of coupling):
   8.6-9.8 fF a node against the 3 fF once estimated (and none since the block was drawn).
 - Fix so far: stage-wise placement, nodes on the nearest tracks, shared tracks, 0.75 um pitch.
+
+## Wake-up: the filter's fast charge ran past its level
+Run: `signoff sim signoff/bugosc.toml macro --corner tt` (the first wake after 2.9 us of
+power-down), then hand runs of the analog part's wake-up (8 MHz code, pd released after a long
+power-down, schematic) at tt, ss_cold, ss_cold_hi and ff_hot.
+- Failed: period_err_pct 7.99 % at tt (6.7-9.6 % at the corners in earlier runs); the ring ran
+  5 times too fast at bias_ok and its period was within 2 % only 1.7 us later.
+- Cause: the fast charge's sink (a PMOS stack like the vbp diode against two mirror units) stops
+  on a level set by the units, and at a wake-up the units carry the start-up precharge's
+  overshoot of the gate line (0.617 V against 0.478 V final at tt): the sink pulled vbp and vbpf
+  to 0.38 V against 0.65 V, vbn overshot to 0.87 V against 0.69 V, and the chain relaxed through
+  two time constants of about 0.2 us each.
+- Fix: no fast charge. The precharge's overshoot of idac itself pulls vbpf down, and the ring
+  starts only once vbpf and vbn are near their levels (0.6-1.3 us after pd falls), so the 18
+  cycles after bias_ok are counted on settled bias: the 18th period within 0.05 % of final at
+  the four locked corners in the hand runs. The macro bench's wakes grew to 1.8 us + 20 periods
+  before each stop.
