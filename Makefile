@@ -79,11 +79,11 @@ ENFALL_OFFSETS := -3,-2.5,-2,-1.5,-1,-0.5,0,0.5,1,1.5,2,2.5,3
 ENFALL_JOBS ?= 2
 .PHONY: enfall
 enfall: cosim
-	@st=0; signoff sim signoff/bugosc.toml enfall --corner tt --samples 0 --at en_off=$(ENFALL_OFFSETS) \
+	@st=0; signoff sim signoff/sweeps/enfall.toml enfall --corner tt --samples 0 --at en_off=$(ENFALL_OFFSETS) \
 	  -j $(ENFALL_JOBS) --out build/enfall > build/enfall.log 2>&1 || st=$$?; \
 	{ echo "# bugosc: en falling across a clk_ring edge"; echo; \
 	  echo "Made by \`make enfall\` (commit $$(git rev-parse --short HEAD)$$(git status --porcelain | grep -q . \
-	    && echo ', with uncommitted changes')): \`signoff sim signoff/bugosc.toml"; \
+	    && echo ', with uncommitted changes')): \`signoff sim signoff/sweeps/enfall.toml"; \
 	  echo "enfall --corner tt --samples 0 --at en_off=$(ENFALL_OFFSETS)\`."; \
 	  echo "Each offset is one run of benches/enfall.sp at tt (nominal, no mismatch): the macro wakes,"; \
 	  echo "runs, en falls en_off ns after a rising edge of the ungated ring clock (negative: before"; \

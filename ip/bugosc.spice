@@ -45,7 +45,7 @@ Xbfilt filt_q vssa vssa vddd vddd filt sky130_fd_sc_hd__buf_1
 * the qualifier's own clock gate (stops its counter after the count) and the output clock gate
 Xcgcnt clk_ring cnt_en vssa vssa vddd vddd cnt_clk sky130_fd_sc_hd__dlclkp_1
 Xcgout clk_ring gate_en vssa vssa vddd vddd gclk sky130_fd_sc_hd__dlclkp_1
-Xob vdda vssa gclk clk_out bugosc_outbuf
+Xob vdda vssa gclk bias_ok clk_out bugosc_outbuf
 * the qualifier's flops load the clocks (estimate: Liberty CLK pin capacitance of dfrtp_1,
 * 1.79 fF at tt, times the flops on each clock)
 * estimate: 7 flops on clk_ring (s1, run_s, s1_ok, run_gen, cnt_en, open_q, pd_q)
