@@ -27,12 +27,11 @@ macro: the whole macro wakes, counts, ungates, puts its bias filter in, stops an
 *      T1 + Ws + 1 us en rises (wake 2)
 *      ... + Ws       en falls 5 ns after a falling clk_out edge: inside a low phase
 *      ... + 1 us     en rises (wake 3) and stays; the run ends W + 1 us later
-*    Ws = 1.8 us + 20 settled periods: the ring starts only once the bias lines have come down
-*    (0.6-1.3 us after en at the locked corners, hand runs of the analog part), and clk_ok comes
-*    about 18.5 periods later, so wakes 1 and 2 stop after clk_ok and before filt (33 periods
-*    after the start; the pd bench stops a run with the filter in). W = 2 us + 36 settled
-*    periods: filt rises at most 1.3 us + 34 periods after en, so the last 1.5 us of wake 3 (the
-*    active-current window) have the filter in.
+*    Ws = 0.9 us + 24 settled periods: bias_ok rises 0.45-0.95 us after en (the gate line's
+*    overshoot gone: bugosc_sense), clk_ok about 18.5 periods later and filt 33 periods later, so
+*    wakes 1 and 2 stop after clk_ok and before filt, also when a wake after 1 us of power-down
+*    starts sooner (the pd bench stops a run with the filter in). W = 2 us + 36 settled periods:
+*    the last 1.5 us of wake 3 (the active-current window) have the filter in.
 * en comes from bench logic (XSPICE flip-flops taking the stop request on a clk_out edge, 100 ps
 * edges, 50 ohm), so the stop phase is set, not hoped for.
 * Figures: benches/macro_post.py reads clk_out, clk_ok, en, filt, vbpf and vbp of run 3 and the
@@ -158,9 +157,9 @@ echo "f_settled_mhz = $&f_settled_mhz"
 * ---- 3. the run at the corner's supply and temperature ----
 unset tw_high
 let t_w = 2u + 36 * p_final
-let t2 = t1 + 1.8u + 20 * p_final
+let t2 = t1 + 0.9u + 24 * p_final
 let t3 = t2 + 1u
-let t4 = t3 + 1.8u + 20 * p_final
+let t4 = t3 + 0.9u + 24 * p_final
 let t5 = t4 + 1u
 let t_end = t5 + t_w + 1u
 * reqh: run from T1; stop request at T1 + W (taken on a rising clk_out edge); run again from wake 2

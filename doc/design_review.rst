@@ -91,8 +91,8 @@ first whole circuit; where a case is still open it is on signoff/pending.
      - serious
      - en goes through a 2-flop synchroniser on clk_ring; gate_en is cleared on a ring edge
        and pd rises one whole cycle later; only NOT bias_ok clears asynchronously.
-     - macro bench stop cases; a sweep of en's fall across the clock edge is on
-       signoff/pending (crossing runs).
+     - macro bench stop cases; `make enfall` sweeps en's fall across a clk_ring edge on the
+       whole macro and writes doc/enfall.md, its glitch count a figure.
    * - S2
      - bias_ok read 1 before the mirror conducts (its pull-up was biased by the mirror), so a
        power-on with en high got no reset; the sense node floated in power-down.
@@ -103,8 +103,9 @@ first whole circuit; where a case is still open it is on signoff/pending.
        power-down it is clamped to vssa. (A bias-free PMOS pull-up, as first suggested, still
        read 1 through a ramp: its node starts at 0 V with the supply.)
      - core hand runs (10 us ramp with no reference current: bias_ok 0 from vdda = 0.9 V, 1.06 V
-       at ss_cold, until the mirror conducts); a macro power-on with the flops preset to 1 is on
-       signoff/pending with the Icarus reset test.
+       at ss_cold, until the mirror conducts); the whole macro's power-on from every flop and
+       latch at 1 (poweron bench, rows poweron_glitches and poweron_periods, every locked
+       corner); the Icarus reset test of the logic alone is on signoff/pending.
    * - S3
      - The beta-helper loop had about 5 degrees of phase margin and rang at 2 MHz for 7 us.
      - serious
@@ -118,4 +119,6 @@ first whole circuit; where a case is still open it is on signoff/pending.
      - serious
      - When the core is drawn, every transistor bench in signoff/bugosc.toml takes the extracted
        bugosc_core from the same CI run (its layout key), not only signoff/core.toml.
-     - comes with the drawn core (on signoff/pending).
+     - signoff/bugosc.toml gives bugosc_core its layout key: every bench there simulates the
+       core extracted (capacitance) from build/gds/bugosc_core.gds of the same run;
+       signoff/core.toml checks its DRC, LVS and extraction.

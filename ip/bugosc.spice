@@ -11,10 +11,10 @@
 
 .subckt bugosc_analog vdda vssa pd trim0 trim1 trim2 trim3 trim4 trim5 idac vbp vbn ring_in
 + ring_out clk_ring bias_ok filt
-Xref vdda vssa pd iref iok bugosc_ref
+Xref vdda vssa pd iref iok iov bugosc_ref
 Xcore vdda vssa pd pd_b iref sd trim0 trim1 trim2 trim3 trim4 trim5 idac vbp vbn ring_in ring_out
 + vbpf filt bugosc_core
-Xsense vdda vssa pd iref sd iok bias_ok pd_b bugosc_sense
+Xsense vdda vssa pd iref sd iok bias_ok pd_b iov bugosc_sense
 Xdecap vdda vssa vbpf vbn bugosc_decap
 * the restorer's starved inverter takes the filtered starve PMOS line vbpf, like the ring's
 * stages: on vbp its switching kicked the diode node by 3 mV just before each clk_ring edge, and

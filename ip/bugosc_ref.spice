@@ -1,14 +1,16 @@
 * bugosc_ref: constant-gm (beta-multiplier) current reference with start-up leg and power-down.
-* Ports: vdda vssa pd iref iok.  pd = 0 runs, pd = vdda powers down (from a kit buf_1 on vdda).
+* Ports: vdda vssa pd iref iok iov.  pd = 0 runs, pd = vdda powers down (from a kit buf_1 on vdda).
 * iok: two more M5 units' current (2 I2) behind their own switch on s, for bugosc_sense: it flows
 * only once the start-up kick has ended and the loop runs on its own (bias_ok is armed by it).
+* iov: one more M5 unit (I2 = iref/4, ten of the mirror's unit currents) behind its own switch on
+* s, for bugosc_sense's settling detector (bias_ok waits until the gate line's overshoot is gone).
 * I2*R = Ut*ln(K) in weak inversion (bulk at vssa, so n cancels), K = 8 as a current-density
 * ratio: 8 units of M2 at I2 against 3 units of M1 at I1 = 3*I2.  iref = 4*I2, about 2.0 uA at
 * tt, 27 C (I2*R = 65 mV there, 1.22*Ut*ln 8: moderate-inversion excess).  iref ~ T/R(T).
 * Branches I1 = 1.49, I2 = 0.50, iref = 1.97 uA: 3.96 uA in all at tt.  The 3:1 split puts the
 * larger current on the diode that drives the pair's gate line (gm/C), for the 0.6 us start-up.
 * Hand-written. Wire loads (Cw_*) are estimates and go once the block is drawn.
-.subckt bugosc_ref vdda vssa pd iref iok
+.subckt bugosc_ref vdda vssa pd iref iok iov
 
 * ---- NMOS pair, unit 18/2 (36 um2) ----
 * M1, diode: 3 units, W/L = 27 at I1 = 1.5 uA: inversion coefficient 0.09 at tt; 108 um2 for flicker
@@ -64,6 +66,10 @@ XMSO iref s po vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps
 XMP6_0 pk pg vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMP6_1 pk pg vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMSK iok s pk vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* M7: one unit (I2) for iov, behind a switch on s like the others: the settling detector's
+* reference, a fixed fraction of iref whatever the corner (a ratio of M5 units).
+XMP7_0 pv pg vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMSV iov s pv vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- Start-up: draws nothing once running (s = 0; MSI below threshold, 13 pA at ff_hot) ----
 * s: preset to vdda in power-down (MPRE), coupled up by a supply ramp (MCC, 0.28 pF),

@@ -1,18 +1,21 @@
 * bugosc_sense: bias_ok sense, start-up precharge and power-down inverter of bugosc (the
 * schematic leaf beside the drawn core; it was part of the core before the core was drawn).
-* Ports: vdda vssa pd iref sd iok bias_ok pd_b.
+* Ports: vdda vssa pd iref sd iok bias_ok pd_b iov.
 *   pd: 0 = run, vdda = power-down.  pd_b: its complement, for the core's PMOS clamps.
 *   iref: the mirror's gate line (the precharge drives it).  sd: the sense diode, sunk by the
 *   core's two sense units.  iok: the reference's own running current (bugosc_ref, one unit).
 *   bias_ok: 1 once the mirror conducts and the reference runs; 0 clears the qualifier.
-* bias_ok = (sx high) AND (rx high).  sx: the mirror conducts (latched: the start-up precharge
+*   iov: the reference's I2 (iref/4), pulling up the settling detector's node.
+* The start-up precharge stops on pdn = (sx high) AND (rx high); bias_ok = pdn AND ov, where ov
+* says that the gate line's overshoot from the precharge is gone (design review C4, D3).
+* pdn = (sx high) AND (rx high).  sx: the mirror conducts (latched: the start-up precharge
 * runs once a wake-up).  rx: the reference itself runs.  The precharge alone makes the mirror
 * conduct from vdda of about 1.0 V in a supply ramp, before the reference can (about 1.25-1.3 V
 * at ss_cold): sx then set too early, stopped the precharge and left the line to collapse
 * (design review C5, D4).  With rx in the AND, the precharge holds the line until the reference
 * runs.  rx is not latched: should the reference stop, bias_ok falls and the precharge runs again.
 * Hand-written (moved as it was from the core's generator). Wire loads (Cw_*) are estimates.
-.subckt bugosc_sense vdda vssa pd iref sd iok bias_ok pd_b
+.subckt bugosc_sense vdda vssa pd iref sd iok bias_ok pd_b iov
 
 * ---- power-down inverter: pd_b for the PMOS clamps; long channel ----
 XMPDI pd_b pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -106,17 +109,46 @@ XMPR1 rxb iok vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 XMNR1 rxb iok vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Cw_iok iok vssa 2f   $ wire load estimate
 
-* ---- bias_ok = NOR(sxb, rxb): series PMOS twice the width of the single inverter's
+* ---- pdn = NOR(sxb, rxb), the precharge's own stop: series PMOS twice the width of the single inverter's
 XMPN1 bon sxb vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMPN2 bias_ok rxb bon vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMNN1 bias_ok sxb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNN2 bias_ok rxb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPN2 pdn rxb bon vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNN1 pdn sxb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNN2 pdn rxb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- start-up precharge: PMOS pair into the gate line while pd = 0 and bias_ok = 0 ----
+* ---- start-up precharge: PMOS pair into the gate line while pd = 0 and pdn = 0 ----
 * 4/1 each: about 25 uA, brings the 12.6 pF line to its final voltage in 0.1-0.3 us and
-* overshoots it while bias_ok rises; the diode then pulls the line back with the time constant
-* C/gm (idac within 2 % 2.1-2.8 us after pd falls).  Off once bias_ok rises (fA against the
+* overshoots it while pdn rises; the diode then pulls the line back with the time constant
+* C/gm (idac within 2 % 2.1-2.8 us after pd falls).  Off once pdn rises (fA against the
 * 1 uA of iref) and in power-down.
 XMPP1 pp1 pd vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPP2 iref bias_ok pp1 vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPP2 iref pdn pp1 vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ---- settling detector and bias_ok = NOR(sxb, rxb, ovb) ----
+* The precharge overshoots the gate line (its 25 uA against the diode's 2 uA, while the sense
+* answers in 0.1-0.3 us), and idac's overshoot pulls vbp and the filter's node down: with bias_ok
+* at pdn the ring ran up to 5 times fast at bias_ok and the 18 counted cycles ended before the
+* bias settled (period error 10-34 % in the macro bench, extracted core). Holding bias_ok on the
+* precharge's own signal deadlocks (design review D3), so pdn stops the precharge and bias_ok
+* waits for ov as well: 4 copies of the mirror unit (5/6, the same device, gate on the line) pull
+* ov down against iov (I2 = iref/4 = 10 unit currents), so ov rises once a unit carries less than
+* about 2.5 times its final current, on the way back (a ratio of matched devices, whatever the
+* corner). Hand runs of the analog part (extracted core, 8 MHz code, pd released after a long
+* power-down): bias_ok 0.8 us after pd falls at tt, 0.9 us at ss_cold_hi; the 18th period
+* after it within 0.2 % of final. Before the reference runs iov carries nothing and ov stays low;
+* in power-down ov is clamped low.  Steady state: the copies carry 4 units, ov at vdda.
+XMOV0 iov iref vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMOV1 iov iref vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMOV2 iov iref vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMOV3 iov iref vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMOVC iov pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.6 l=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Cw_iov iov vssa 2f   $ wire load estimate
+* squaring: long channel, ov moves slowly, so its crowbar is short
+XMPO ovb iov vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNO ovb iov vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* NOR3: series PMOS three times the width of a single inverter's
+XMPB1 bo1 sxb vdda vdda sky130_fd_pr__pfet_01v8 w=2.52 l=0.5 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMPB2 bo2 rxb bo1 vdda sky130_fd_pr__pfet_01v8 w=2.52 l=0.5 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMPB3 bias_ok ovb bo2 vdda sky130_fd_pr__pfet_01v8 w=2.52 l=0.5 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMNB1 bias_ok sxb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNB2 bias_ok rxb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNB3 bias_ok ovb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends bugosc_sense
