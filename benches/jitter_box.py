@@ -29,6 +29,25 @@ TERMS = ("period_jitter_ps", "stage_term_ps", "bias_white_ps", "bias_flicker_ps"
          "starve_flicker_ps", "restorer_ps")
 
 
+def worst_run(rows):
+    """The run with the largest period jitter among those that gave figures (None if none did)."""
+    good = [r for r in rows if r[3] is not None]
+    if not good:
+        return None
+    return max(good, key=lambda r: r[3]["period_jitter_ps"])
+
+
+def netlists_as_run(folder=None):
+    """Which blocks the runs simulated extracted and which as schematics (signoff's netlists/)."""
+    folder = OUT / "box" / "netlists" if folder is None else folder
+    names = sorted(p.name for p in folder.glob("*.spice")) if folder.is_dir() else []
+    if not names:
+        raise jp.TermsError(f"{folder} holds no netlists")
+    ext = [n[:-6] for n in names if not n.endswith(".schematic.spice")]
+    sch = [n[:-len(".schematic.spice")] for n in names if n.endswith(".schematic.spice")]
+    return (f"extracted {', '.join(ext) or 'none'}; schematic {', '.join(sch) or 'none'}")
+
+
 def point_of(run_sp):
     """Supply and temperature of a run, from its deck."""
     text = run_sp.read_text()
@@ -94,8 +113,8 @@ def main():
     lines += [f"    {c}" for c in commands]
     lines += [
         "",
-        "Schematic netlists. Each run is the jitter bench (an estimate from .noise, not a transient"
-        " measurement):",
+        f"Netlists as run: {netlists_as_run()}. Each run is the jitter bench (an estimate from"
+        " .noise, not a transient measurement):",
         "the 8 MHz code found at 27 C, 1.8 V at the run's process corner, then the ring at the run's"
         " supply",
         "and temperature; terms in ps (stage, bias white, bias flicker, starve flicker, restorer;"
@@ -120,9 +139,8 @@ def main():
             lines.append(f"| {vdd:g} | {temp:g} | {fig['code_8mhz']} | {fig['f_osc_mhz']:.3f} | "
                          + " | ".join(f"{fig[t]:.1f}" for t in TERMS)
                          + f" | {fig['share_rise']:.3f} | {fig['share_fall']:.3f} |")
-        good = [r for r in mine if r[3] is not None]
-        if good:
-            w = max(good, key=lambda r: r[3]["period_jitter_ps"])
+        w = worst_run(mine)
+        if w is not None:
             worst.append((corner, w))
             lines += ["", f"Worst at {corner}: {w[3]['period_jitter_ps']:.1f} ps at {w[1]:g} V,"
                       f" {w[2]:g} C (run folder {w[5].relative_to(ROOT)}).", ""]

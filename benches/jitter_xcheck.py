@@ -7,7 +7,8 @@ Hand-written. Runs two simulations side by side at tt (27 C, 1.8 V), schematic n
     schematic cells of signoff/bugosc.toml) and a .spiceinit like signoff's written there: the
     ring with seeded noise currents on every starve device (the sequences written there too,
     from a fixed seed);
-  - the jitter bench itself, `signoff sim signoff/bugosc.toml jitter --corner tt`, for the
+  - the jitter bench itself, `signoff sim signoff/bugosc.toml jitter --corner tt --schematic`
+    (the core as its schematic, like the transient), for the
     estimate (its figures recomputed from its run folder by benches/jitter_post.py);
 then writes doc/jitter_crosscheck.md: the commands, the corner, the transient's rms period jitter
 beside the estimate's matching terms, and the CPU of each run. It exits non-zero when a run fails
@@ -144,7 +145,7 @@ def main():
     noise_files(tran_dir)
     deck = ROOT / "benches" / "jitter_tran.sp"
     tran_cmd = ["ngspice", "-b", str(deck)]
-    bench_cmd = ["signoff", "sim", "signoff/bugosc.toml", "jitter", "--corner", "tt",
+    bench_cmd = ["signoff", "sim", "signoff/bugosc.toml", "jitter", "--corner", "tt", "--schematic",
                  "--out", str((OUT / "bench").relative_to(ROOT))]
     start = time.time()
     tran, tran_log = run(tran_cmd, tran_dir, tran_dir / "run.log")

@@ -122,3 +122,131 @@ first whole circuit; where a case is still open it is on signoff/pending.
      - signoff/bugosc.toml gives bugosc_core its layout key: every bench there simulates the
        core extracted (capacitance) from build/gds/bugosc_core.gds of the same run;
        signoff/core.toml checks its DRC, LVS and extraction.
+
+The first whole circuit (schematic, three corners) was reviewed as at a design review (C1-C8),
+and the plan's revision 3 that answers it was read once more (D1-D5). Each row: the failing case
+as found, its severity, the fix or the measured reason for none, and the test or run that covers
+it. Figures name their run; "extracted" means bugosc_core extracted from its drawn layout with
+the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - C1
+     - Jitter estimate: all ten transitions weighted equally, though the rising ramps set the
+       period; the bias lines counted twice; the starve devices' flicker and the restorer's
+       edges missing.
+     - serious
+     - benches/jitter_post.py weights each side by its measured share of the period (nudges of
+       each stage's starve devices in a transient of the running ring) and each bias line by its
+       measured period sensitivity (vbp, then vbn, nudged); the stage's noise is taken with the
+       bias lines held; the restorer's two edges and the starve devices' own flicker are added;
+       the deck prints res_high_po_flicker_modelled = 0 (the kit's poly resistor has no flicker
+       model).
+     - tests/test_jitter_post.py (known answers where one side alone sets the period, swapped
+       shares caught, a factor of 2 caught); `make jitter-xcheck` wrote doc/jitter_crosscheck.md
+       (transient with seeded noise currents, 506 periods, against the estimate: 1.04; tt,
+       schematic, before the filter's fast charge was removed).
+   * - C2
+     - Power-on with en high: clk_ring could sit high while the output clock gate's latch
+       powered up at 1, so clk_out rose before clk_ok.
+     - serious
+     - clk_ring held low while bias_ok is 0 (the restorer); clk_out held low while bias_ok is 0
+       too (the output buffer's first stage is a NAND with bias_ok: a runt of 0.2 V at vdda
+       0.69 V was seen without it, doc/failures.md).
+     - poweron bench (whole macro, 10 us ramp with en high, every flop and both latches at 1):
+       rows poweron_glitches and poweron_periods at the four locked corners; the Icarus reset
+       test of the logic alone is on signoff/pending.
+   * - C3
+     - Jitter at -40 C, 1.98 V (ss): 290 ps against 250.
+     - serious
+     - Corner ss_cold_hi locked; the RC filter on the starve PMOS gates (vbpf: 8 series NMOS
+       0.5/20, six 10x10 PMOS capacitors, a bypass closed during the wake-up and opened by the
+       qualifier's filt 15 cycles after clk_ok).
+     - jitter row at ss_cold_hi: 132.5 ps (`signoff sim signoff/bugosc.toml jitter --corner
+       ss_cold_hi`, extracted core); `make sweep-jitter-box` writes doc/jitter_box.md, the worst
+       point of the supply and temperature box at each process corner.
+   * - C4
+     - Wake-up at ff, high passives, 85 C: the first gated period 2.6-3.1 % short; the
+       precharge's overshoot ran the first cycles up to 6.7 times fast.
+     - serious
+     - bias_ok waits for a settling detector on the gate line (four copies of the mirror unit
+       against the reference's I2), so the count starts once the overshoot is gone; the
+       precharge stops on its own signal (see D3).
+     - macro bench at the locked corners (wakeup_periods) and at the crossings (`make
+       crossings`, doc/crossings.md).
+   * - C5
+     - Supply ramp with en high at ss_cold: mirror current settled 5.29 us after the ramp in 2
+       samples of 5; bias_ok rose before the reference ran.
+     - serious
+     - bias_ok armed by the reference's own current (iok) as well as by the mirror's; the
+       precharge holds the line until both have risen.
+     - ref_start_enable and ref_start_ramp (5 samples, tt, locked) and the same rows nominal at
+       every corner (ref_start_*_corners); ss_cold's ramp case is still at about 6 us (on
+       signoff/pending, doc/failures.md).
+   * - C6
+     - CI time: the carries bench was 60 % of CI's CPU.
+     - minor
+     - Every trim window starts from the operating point with its code (2.25 times less CPU a
+       code); mirror_dc by a DC sweep of the code (a third of its CPU); the start-up cases at a
+       5 ns step ceiling (a fifth).
+     - CI time and each bench's CPU in the closing note of each run.
+   * - C7
+     - At ff, 85 C, 1.62 V the active current is 20.6 uA and f_out 10.6 MHz: no row broken, but
+       a user meets it.
+     - minor
+     - The datasheet states current and frequency over the range (it comes with the model and
+       the logic flow; on signoff/pending).
+     - macro bench at the crossings (doc/crossings.md).
+   * - C8
+     - The macro bench's first wake followed 0.73 us of power-down, not a long sleep.
+     - minor
+     - The bench starts with en low and wakes at 3 us; it prints pd_before_wake_us and
+       park_dev_mv (the parked bias and ring nodes' largest distance from their rails).
+     - macro bench: 2.92 us of power-down, nodes within 0.30 mV of their rails at tt
+       (`signoff sim signoff/bugosc.toml macro --corner tt`, extracted core).
+   * - D1
+     - The filter's capacitor pulled from vdda by idac alone would make the wake-up 5.4-9 us at
+       ss_cold_hi; a self-limiting fast charge was asked for.
+     - serious
+     - A fast charge (a PMOS stack like the diode against two mirror units) was built and
+       removed: its units carry the precharge's overshoot, so it ran far past the level (8 %
+       period error at tt). Without it the precharge's overshoot of idac itself pulls the
+       filter's node down within about 0.5 us, and bias_ok waits for the line to settle.
+     - macro bench: wake 2.8-3.8 us at the locked corners (hand runs before CI, extracted core);
+       doc/failures.md.
+   * - D2
+     - Opening the bypass early freezes the filter node's residual; the bench took "final" from
+       a tail still relaxing.
+     - serious
+     - filt rises 15 cycles after clk_ok; the macro bench's final period comes from a separate
+       settled run (every bias line at its DC solution).
+     - macro bench prints filt_res_open_uv (the filter node against the settled diode level at
+       each opening): 3.5-8.9 uV at tt and ss_cold_hi (`signoff sim signoff/bugosc.toml macro
+       --corner tt,ss_cold_hi`, schematic core).
+   * - D3
+     - bias_ok held low until the overshoot is gone deadlocks: the precharge runs while bias_ok
+       is 0.
+     - serious
+     - The precharge stops on pdn (the mirror conducts and the reference runs), not on bias_ok;
+       bias_ok = pdn AND the settling detector.
+     - macro bench at every locked corner and crossing; refstart rows.
+   * - D4
+     - On a supply ramp the precharge alone set bias_ok before the reference ran, and the count
+       ran on a collapsing bias; no bench ramped the whole macro.
+     - serious
+     - bias_ok armed by the reference's own current (iok); the whole-macro ramp is the poweron
+       bench, its periods judged.
+     - poweron rows at the four locked corners; ref_start_ramp rows.
+   * - D5
+     - The vbn leg fed from the unfiltered vbp brought the bias noise back through vbn.
+     - minor
+     - The vbn leg's PMOS (MPL) takes vbpf.
+     - jitter bench's terms at ss_cold_hi: bias_white 80.2 ps, bias_flicker 48.8 ps, stage 91.9
+       ps, total 132.5 ps (extracted core).

@@ -241,3 +241,58 @@ power-down, schematic) at tt, ss_cold, ss_cold_hi and ff_hot.
   cycles after bias_ok are counted on settled bias: the 18th period within 0.05 % of final at
   the four locked corners in the hand runs. The macro bench's wakes grew to 1.8 us + 20 periods
   before each stop.
+
+## Power-on: a runt on clk_out at 0.69 V
+Run: `signoff sim signoff/bugosc.toml poweron --corner tt`, then a hand run of its ramp with the
+output clock gate's GCLK and the output buffer's inner node saved.
+- Failed: glitches 1: clk_out rose to 0.199 V (0.29 of vddd) at 3.8 us of the 10 us ramp.
+- Cause: below the transistors' thresholds the kit clock gate's GCLK followed vddd (its latch
+  preset at 1); when it fell, at vdda of about 0.6 V, the output buffer's first PMOS was too weak
+  to lift its inner node for 0.3 us, and the second stage pulled clk_out up meanwhile.
+- Fix: the buffer's first stage is a NAND with bias_ok, which is a clean 0 there: clk_out's
+  highest level before clk_ok fell to 0.105 V in the same hand run.
+
+## Wake-up on the extracted core: 10-34 % period error
+Run: `signoff run signoff/bugosc.toml` (the first run with bugosc_core extracted), then hand runs
+of the analog part's wake-up (8 MHz code, pd released after a long power-down) with the
+extracted netlist and with the schematic, at tt and ss_cold_hi.
+- Failed: period_err_pct 9.9 % (ff_hot) to 33.7 % (ss_cold_hi), 3 glitches at ss_cold_hi (short
+  periods); 18.4 % at tt. With the schematic core the same deck had read 0.09-0.19 %.
+- Cause: the sense node sd is slower in the drawn core (its wiring), so bias_ok rose 0.15 us
+  later; the start-up precharge held the gate line at its overshoot that much longer, idac's
+  overshoot pulled vbp and the filter's node to 0.3 V (0.65 V final), vbn overshot to 0.92 V and
+  the ring ran 5 times fast when the count began: its 18 cycles took 1 us. The schematic had
+  passed by a narrow margin of timing, not by design.
+- Tried: a weaker precharge (4/1 to 2/1 and 1/1: bias_ok came later still, same overshoot); a
+  clamp diode on the gate line while the precharge runs (10-100 um wide at L = 1: the line's
+  peak fell 35 mV, the error did not move).
+- Fix: bias_ok also waits for a settling detector (four copies of the mirror unit on the line
+  against one M5 unit of the reference, I2 = iref/4), and the precharge stops on its own signal
+  pdn (design review D3's deadlock avoided). Hand runs, extracted core: bias_ok 0.8 us after pd at
+  tt and 0.9 us at ss_cold_hi, the 18th period after it within 0.2 % of final; the macro bench
+  (`signoff sim signoff/bugosc.toml macro --corner tt,ss_cold_hi,ss_cold,ff_hot`): 0.375 % tt,
+  0.769 % ss_cold_hi, 1.328 % ss_cold, wake 2.8-3.8 us.
+
+## The trim-bit fault can't be drawn
+Run: `signoff run signoff/bugosc.toml`, faults check; then the patched generator and
+layout/core.py by hand.
+- Failed: trim_bit_weights was not caught: coverage_high did not move.
+- Cause: the fault's build made the patched netlist, but the benches simulate the drawn core,
+  which stayed as drawn. Redrawn from the patched netlist, layout/core.py stops at "row 5: spare
+  slots inside the active span" (bit 0 with no unit, bit 5 with 10 break the common-centroid
+  array).
+- Fix: none for this fault: it stays as a listed miss on signoff/pending, its build now drawing
+  the core as the real flow does. A ring-capacitor slip that the script can draw
+  (tests/faults/ring_cap_length.patch) guards coverage_high on the drawn core.
+
+## Reference start-up after a supply ramp at ss_cold: 6 us
+Run: `signoff sim signoff/bugosc.toml refstart --corner ss_cold,ss_cold_hi` (5 samples each),
+then a hand run of the ramp case at ss_cold (nominal) with the sense's nodes saved.
+- Failed: ramp_us 5.77-6.22 us at ss_cold (limit 5); 3.55-3.96 us at ss_cold_hi. The locked row
+  takes its samples at tt only (2.25-2.54 us there), so CI had not run this corner.
+- Cause (read from the waveforms, not proven device by device): at 8.0 us, vdda 1.30 V, the rx
+  node (iok) sat at 0.61 V, near both thresholds of its squaring inverter at ss, -40 C, and
+  bias_ok read 1 (1.30 V) with the gate line at 0.13 V (its final 0.545 V); the precharge stopped
+  and the line was charged by iref alone until 14.5 us.
+- Fix: not yet; the reference start-up rows now run nominal at every corner too
+  (ref_start_enable_corners, ref_start_ramp_corners), and the miss is on signoff/pending.
