@@ -65,15 +65,23 @@ power-down current on vddd 0.06-1.1 nA.
 
 ## Commands
 
-    make        # builds the Verilated qualifier for ngspice's d_cosim and the generated core netlist
+    make        # the Verilated qualifier for ngspice's d_cosim (and its all-ones twin for the
+                # power-on bench), the generated core netlist, and the drawn core's GDS
     make test   # the measurement code's tests, then `signoff run` on each configuration in
                 # signoff/, then prints signoff/pending
+    make crossings        # each block's shortest bench at the crossings of the ranges: doc/crossings.md
+    make enfall           # en's fall swept across a clk_ring edge on the whole macro: doc/enfall.md
+    make sweep-jitter-box # the jitter estimate over supply and temperature at each process: doc/jitter_box.md
+    make jitter-xcheck    # the jitter estimate against a transient with seeded noise: doc/jitter_crosscheck.md
+    make doc/layout.png   # the picture of the drawn core, from its GDS
 
 The project needs `signoff`, the sign-off tool installed on this kind of machine (`signoff help`).
 It judges what the project builds; the project writes none of its checks. Its last line decides:
 only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 signoff/pending, which `make test` prints. While designing, one bench at one corner:
-`signoff sim signoff/bugosc.toml BENCH --corner tt`.
+`signoff sim signoff/bugosc.toml BENCH --corner tt`. The layout script needs klayout.db, which the
+machine's `$PYTHON_EXE` has; DRC, LVS and extraction use the machine's KLayout, Magic and netgen
+through signoff.
 
 ## Pins
 
@@ -88,7 +96,12 @@ signoff/pending, which `make test` prints. While designing, one bench at one cor
 
 ## Layout of the repository
 
-ip/ (one block a file; ip/bugosc.spice is the top), rtl/ (the qualifier), benches/ (ngspice decks
-and the measurement scripts they use), tools/ (the core netlist's generator), signoff/
-(configuration, the copy of the locked limits, pending), tests/ (measurement-code tests, cases,
-faults), doc/ (design review, failures).
+ip/ (one block a file; ip/bugosc.spice is the top), rtl/ (the qualifier and its d_cosim builds),
+benches/ (ngspice decks and the measurement scripts they use), tools/ (the core netlist's
+generator), layout/ (core.py draws bugosc_core from its netlist with klayout.db; plot.py draws
+doc/layout.png), signoff/ (bugosc.toml: every row of the macro, with the core extracted from its
+drawing; core.toml: the drawn core's DRC, LVS, extraction and its own row; the copy of the locked
+limits; sweeps/ for the make targets above; pending), tests/ (measurement-code tests, cases,
+faults), doc/ (design review, failures, crossings, jitter box and cross-check, layout picture).
+
+![bugosc_core as drawn](doc/layout.png)
