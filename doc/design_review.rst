@@ -179,8 +179,9 @@ the other blocks as schematics.
      - bias_ok waits for a settling detector on the gate line (four copies of the mirror unit
        against the reference's I2), so the count starts once the overshoot is gone; the
        precharge stops on its own signal (see D3).
-     - macro bench at the locked corners (wakeup_periods) and at the crossings (`make
-       crossings`, doc/crossings.md).
+     - macro bench at the locked corners (wakeup_periods: 0.38-1.38 % in CI, commit aeff2bf,
+       core extracted) and at the crossings (`make crossings`, doc/crossings.md: 0.40-1.19 %
+       at six, 3.28 % at ff, 85 C, 1.62 V, high R and C, still on signoff/pending).
    * - C5
      - Supply ramp with en high at ss_cold: mirror current settled 5.29 us after the ramp in 2
        samples of 5; bias_ok rose before the reference ran.
@@ -219,8 +220,9 @@ the other blocks as schematics.
        removed: its units carry the precharge's overshoot, so it ran far past the level (8 %
        period error at tt). Without it the precharge's overshoot of idac itself pulls the
        filter's node down within about 0.5 us, and bias_ok waits for the line to settle.
-     - macro bench: wake 2.8-3.8 us at the locked corners (hand runs before CI, extracted core);
-       doc/failures.md.
+     - macro bench in CI (commit aeff2bf, core extracted): wake 2.63-3.83 us at the locked
+       corners, 3.75-3.88 us over three mismatch samples at ss_cold_hi; gated periods within
+       0.38-1.38 %; doc/failures.md.
    * - D2
      - Opening the bypass early freezes the filter node's residual; the bench took "final" from
        a tail still relaxing.
@@ -243,7 +245,8 @@ the other blocks as schematics.
      - serious
      - bias_ok armed by the reference's own current (iok); the whole-macro ramp is the poweron
        bench, its periods judged.
-     - poweron rows at the four locked corners; ref_start_ramp rows.
+     - poweron rows at the four locked corners (0 glitches, periods within 0.30-0.82 % in CI,
+       commit aeff2bf); ref_start_ramp rows.
    * - D5
      - The vbn leg fed from the unfiltered vbp brought the bias noise back through vbn.
      - minor

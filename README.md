@@ -22,46 +22,65 @@ output without a glitch. Its main figure is period jitter per microwatt. Supply 
 ## Results
 
 The table is signoff's own (build/signoff/bugosc/spec/table.md), copied from `make test` run by
-`.ci/run` in a fresh clone of commit 89fd633 (`signoff run signoff/bugosc.toml`, every corner,
-mismatch samples as the rows ask; 24 minutes on 8 cores; verdict SIGNOFF OPEN), and the same
-table again from fresh clones of 8ee791b and cdb28a1 (the last, 25 min 43 s). Every figure is
-from the schematic netlists: nothing is drawn yet. The whole macro runs as transistors with the
-qualifier in d_cosim. Period jitter is an estimate from .noise of one stage and of the bias lines,
-not a transient measurement. Rows not measured are on signoff/pending: the logic's bench, reset
-test and flow, and the model, are not built yet.
+`.ci/run` in a fresh clone of commit aeff2bf with an empty HOME (`signoff run
+signoff/bugosc.toml`, every corner, mismatch samples as the rows ask; 34 minutes on 8 cores,
+229 CPU-minutes; verdict of the spec check OPEN, every failing row on signoff/pending). Every
+transistor figure comes from the whole macro with bugosc_core extracted from its drawn layout
+(layout/core.py, capacitance only) and the other blocks (reference, sense, decaps, restorer,
+output buffer, kit cells) as schematics; signoff's Status says "on the schematic" because those
+blocks are not drawn, and the Netlist column says what ran. The qualifier runs in d_cosim. Period
+jitter is an estimate from .noise of one stage and of the bias lines, weighted by measured shares
+and sensitivities, not a transient measurement. The rows after the locked ones (with mismatch at
+one corner, reference start-up at every corner, power-on) are the project's own.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Frequency at code 0, 27 C, 1.8 V | at most 6.5 | 5.0659 | MHz | ff_hot temp=27 vdd=1.8 | 4.0078 | 5.0659 | met on the schematic |
-| Frequency at code 63, 27 C, 1.8 V | at least 10 | 11.541 | MHz | ss_cold temp=27 vdd=1.8 | 11.541 | 15.621 | met on the schematic |
-| Largest adjacent step of the mirror's DC current over all 63 steps, with mismatch | at most 3.5 | 3.2385 | % | ss_cold sample 26 | 3.0248 | 3.2385 | met on the schematic |
-| Smallest adjacent step of the mirror's DC current over all 63 steps, with mismatch | at least 0 | 0.95902 | % | ss_cold sample 27 | 0.95902 | 1.0582 | met on the schematic |
-| Largest frequency step at the major carries 15-16, 31-32, 47-48, with mismatch | at most 3.5 | 2.9266 | % | ff_hot sample 2 | 1.7011 | 2.9266 | met on the schematic |
-| Smallest frequency step at the major carries 15-16, 31-32, 47-48, with mismatch | at least 0 | 0.97045 | % | ss_cold sample 6 | 0.97045 | 1.6512 | met on the schematic |
-| Largest deviation from 8.00 MHz over supply and temperature, 8 MHz code held | at most 40 | 34.838 | % | ff_hot | 29.335 | 34.838 | met on the schematic |
-| Period jitter (rms), estimated from .noise, 8 MHz code | at most 250 | 232.46 | ps | ss_cold | 192.19 | 232.46 | met on the schematic |
-| Period jitter (rms), estimated from .noise, stretch | at most 120 | 232.46 | ps | ss_cold | 192.19 | 232.46 | missed on the schematic (stretch) |
-| Gated output frequency after trim at typical: 8.00 MHz within half of the 3.5 % step | at least 7.86, at most 8.14 | 7.9769 | MHz | tt | 7.9769 | 7.9769 | met on the schematic |
-| Gated output frequency at every corner, 8 MHz code: within the 40 % drift band | at least 4.8, at most 11.2 | 6.8818 | MHz | ff_hot | 6.8818 | 7.9769 | met on the schematic |
-| Enable to the first gated edge after the qualifier's count, 8 MHz code | at most 5 | 2.663 | us | ss_cold | 2.167 | 2.663 | met on the schematic |
-| Largest deviation of any gated period from the final period | at most 2 | 0.237 | % | ss_cold | 0.067 | 0.237 | met on the schematic |
-| Gated output pulses before clk_ok or shorter than a third of the final period, over wake-ups and power-down entries | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Mean current into vdda and vddd, 8 MHz code, steady state; logic run in d_cosim added from its Liberty energy | at most 20 | 16.774 | uA | tt | 16.774 | 16.774 | met on the schematic |
-| Duty cycle of the gated output, stretch | at least 47, at most 53 | 56.25 | % | ss_cold | 51.94 | 56.25 | missed on the schematic (stretch) |
-| Enable to the mirror output current (8 MHz code) staying within 2 % of settled | at most 5 | 1.9127 | us | ss_cold | 1.2085 | 1.9127 | met on the schematic |
-| End of a 10 us supply ramp with enable high to the mirror output current staying within 2 % of settled | at most 5 | 4.8342 | us | ss_cold | 0.20871 | 4.8342 | met on the schematic |
-| Mean current into vdda 2-3 us after enable falls, having run at code 63, from a transient | at most 100 | 5.0282 | nA | ff_hot | 1.5283 | 5.0282 | met on the schematic |
-| Model against transistors on frequency, codes 0, 15, 16, 31, 32, 47, 48, 63 | at most 2 |  | % |  |  |  | not measured |
-| Failed checks of the self-checking bench around the model (Verilator) | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset (Icarus) | at most 0 |  |  |  |  |  | not measured |
-| Violations left by the stock OpenROAD flow's detailed route | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Frequency at code 0, 27 C, 1.8 V | at most 6.5 | 5.1206 | MHz | ff_hot temp=27 vdd=1.8 | 4.0536 | 5.1206 | met on the schematic | core extracted, other blocks schematic |
+| Frequency at code 63, 27 C, 1.8 V | at least 10 | 11.635 | MHz | ss_cold temp=27 vdd=1.8 | 11.635 | 15.841 | met on the schematic | core extracted, other blocks schematic |
+| Largest adjacent step of the mirror's DC current over all 63 steps, with mismatch | at most 3.5 | 3.2346 | % | ss_cold sample 1 | 3.0255 | 3.2346 | met on the schematic | core extracted, other blocks schematic |
+| Smallest adjacent step of the mirror's DC current over all 63 steps, with mismatch | at least 0 | 0.89616 | % | ss_cold sample 12 | 0.89616 | 1.0643 | met on the schematic | core extracted, other blocks schematic |
+| Largest frequency step at the major carries 15-16, 31-32, 47-48, with mismatch | at most 3.5 | 2.8702 | % | ff_hot sample 9 | 1.7708 | 2.8702 | met on the schematic | core extracted, other blocks schematic |
+| Smallest frequency step at the major carries 15-16, 31-32, 47-48, with mismatch | at least 0 | 1.0196 | % | ss_cold sample 8 | 1.0196 | 1.6979 | met on the schematic | core extracted, other blocks schematic |
+| Largest deviation from 8.00 MHz over supply and temperature, 8 MHz code held | at most 40 | 33.983 | % | ff_hot | 28.464 | 33.983 | met on the schematic | core extracted, other blocks schematic |
+| Period jitter (rms), estimated from .noise, 8 MHz code | at most 250 | 132.13 | ps | ss_cold_hi | 86.429 | 132.13 | met on the schematic | core extracted, other blocks schematic |
+| Period jitter (rms), estimated from .noise, stretch | at most 120 | 132.13 | ps | ss_cold_hi | 86.429 | 132.13 | missed on the schematic (stretch) | core extracted, other blocks schematic |
+| Gated output frequency after trim at typical: 8.00 MHz within half of the 3.5 % step | at least 7.86, at most 8.14 | 7.962 | MHz | tt | 7.962 | 7.962 | met on the schematic | core extracted, other blocks schematic |
+| Gated output frequency at every corner, 8 MHz code: within the 40 % drift band | at least 4.8, at most 11.2 | 5.6303 | MHz | ss_cold_hi | 5.6303 | 7.962 | met on the schematic | core extracted, other blocks schematic |
+| Enable to the first gated edge after the qualifier's count, 8 MHz code | at most 5 | 3.827 | us | ss_cold_hi | 2.634 | 3.827 | met on the schematic | core extracted, other blocks schematic |
+| Largest deviation of any gated period from the final period | at most 2 | 1.376 | % | ss_cold | 0.378 | 1.376 | met on the schematic | core extracted, other blocks schematic |
+| Gated output pulses before clk_ok or shorter than a third of the final period, over wake-ups and power-down entries | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | core extracted, other blocks schematic |
+| Mean current into vdda and vddd, 8 MHz code, steady state; logic run in d_cosim added from its Liberty energy | at most 20 | 17.103 | uA | tt | 17.103 | 17.103 | met on the schematic | core extracted, other blocks schematic |
+| Duty cycle of the gated output, stretch | at least 47, at most 53 | 55.69 | % | ss_cold | 51.54 | 55.69 | missed on the schematic (stretch) | core extracted, other blocks schematic |
+| Enable to the mirror output current (8 MHz code) staying within 2 % of settled, with mismatch | at most 5 | 1.9479 | us | tt sample 1 | 1.7951 | 1.9479 | met on the schematic | core extracted, other blocks schematic |
+| End of a 10 us supply ramp with enable high to the mirror output current staying within 2 % of settled, with mismatch | at most 5 | 2.5528 | us | tt sample 1 | 2.2376 | 2.5528 | met on the schematic | core extracted, other blocks schematic |
+| Mean current into vdda 2-3 us after enable falls, having run at code 63, from a transient | at most 100 | 21.011 | nA | ff_hot | 11.229 | 21.011 | met on the schematic | core extracted, other blocks schematic |
+| Model against transistors on frequency, codes 0, 15, 16, 31, 32, 47, 48, 63 | at most 2 |  | % |  |  |  | not measured | none (not measured) |
+| Failed checks of the self-checking bench around the model (Verilator) | at most 0 |  |  |  |  |  | not measured | none (not measured) |
+| Outputs unknown after reset (Icarus) | at most 0 |  |  |  |  |  | not measured | none (not measured) |
+| Violations left by the stock OpenROAD flow's detailed route | at most 0 |  |  |  |  |  | not measured | none (not measured) |
+| Worst setup slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured | none (not measured) |
+| Worst hold slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured | none (not measured) |
+| Enable to the first gated edge after the count, 8 MHz code, with mismatch | at most 5 | 3.884 | us | ss_cold_hi sample 1 | 3.753 | 3.884 | met on the schematic | core extracted, other blocks schematic |
+| Largest deviation of any gated period from the final period, with mismatch | at most 2 | 0.796 | % | ss_cold_hi sample 3 | 0.756 | 0.796 | met on the schematic | core extracted, other blocks schematic |
+| Largest deviation from 8.00 MHz over supply and temperature, 8 MHz code held, with mismatch | at most 40 | 36.357 | % | ff_hot sample 1 | 34.506 | 36.357 | met on the schematic | core extracted, other blocks schematic |
+| Enable to the mirror output current (8 MHz code) staying within 2 % of settled, every corner | at most 5 | 2.533 | us | ss_cold | 1.4864 | 2.533 | met on the schematic | core extracted, other blocks schematic |
+| End of a 10 us supply ramp with enable high to the mirror output current within 2 % of settled, every corner | at most 5 | 5.7576 | us | ss_cold | 0.38535 | 5.7576 | missed on the schematic | core extracted, other blocks schematic |
+| clk_out pulses before clk_ok, runts and short pulses, supply ramp with en high from every flop and latch at 1 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | core extracted, other blocks schematic |
+| Largest deviation of any gated period from the settled period, same power-on | at most 2 | 0.823 | % | ff_hot | 0.299 | 0.823 | met on the schematic | core extracted, other blocks schematic |
 
-Other figures of the same run (schematic): 8 MHz code 24 at tt, 32 at ss_cold, 16 at ff_hot;
-period jitter at tt 192 ps (stage 89 ps, bias lines 170 ps); active current at tt 15.5 uA from
-the transistors plus 1.3 uA estimated for the qualifier's flops from their Liberty energy;
-power-down current on vddd 0.06-1.1 nA.
+Not met: ref_start_ramp_corners at ss_cold (5.76 us, limit 5), and the stretch rows (jitter
+132 ps against 120, duty 55.7 % against 47-53). Not measured: the model and the logic's bench,
+reset test and flow (the next part of the work). Both are on signoff/pending with their reasons,
+as is the crossing ff_highrc_lo (period error 3.3 %, doc/crossings.md) and the trim-bit fault,
+which the layout script refuses to draw.
+
+Other figures of the same run (core extracted): 8 MHz code 23 at tt, 31 at ss_cold and
+ss_cold_hi (30-34 in the mismatch samples), 15 at ff_hot; jitter terms at ss_cold_hi: stage 91.9 ps, bias white 79.8 ps, bias
+flicker 48.6 ps, starve flicker 9.5 ps, restorer 13.9 ps, total 132.1 ps (the same CI run).
+The drawn core: 165.6 x 177.8 um = 29,451 um2, zero DRC errors in KLayout
+and Magic, LVS match, capacitance extracted (`signoff run signoff/core.toml`: SIGNOFF PASS, its
+mirror-ratio row 2.94 at tt, ss_cold and ff_hot, and its layout fault caught by LVS). The jitter
+over the supply and temperature box is in doc/jitter_box.md (worst 158 ps, ff at -40 C, 1.98 V).
 
 ## Commands
 

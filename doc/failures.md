@@ -296,3 +296,24 @@ then a hand run of the ramp case at ss_cold (nominal) with the sense's nodes sav
   and the line was charged by iref alone until 14.5 us.
 - Fix: not yet; the reference start-up rows now run nominal at every corner too
   (ref_start_enable_corners, ref_start_ramp_corners), and the miss is on signoff/pending.
+
+## Wake-up at ff, 85 C, 1.62 V, high passives: 3.3 % (crossing)
+Run: `make crossings` (signoff/sweeps/crossings.toml, macro at ff_highrc_lo, extracted core).
+- Failed: period_err_pct 3.275 % (at most 2 %); the six other crossings read 0.40-1.19 %.
+- Cause (from the run's clk_out record): in each of the three wakes the first gated period is
+  3.1-3.3 % short, and the error shrinks by about 0.8 a period. The ring runs at 10.6 MHz there
+  (94 ns), so the 18 cycles counted after bias_ok last only 1.7 us, against 2.3-3.2 us at the
+  locked corners, while the bias lines relax with about 0.45 us.
+- Fix: not yet. A settling detector that lets bias_ok rise later (six unit copies instead of
+  four: 0.33 us later in a hand run at tt) would cost the same at ss_cold_hi, where the wake-up
+  is 3.8 us of 5; kept on signoff/pending with its figure.
+
+## The ring-capacitor fault is not caught
+Run: `signoff run signoff/bugosc.toml` in CI (commit aeff2bf) and `signoff run
+signoff/bugosc.toml --only faults`; then the coverage bench by hand on a patched copy at ss_cold.
+- Failed: ring_cap_length gave no value for coverage_high at any corner.
+- Cause: typed 2/47 the capacitor has no model (L above 20 um); typed 20/4.7 (and 2/7.4 by
+  hand) the ring is so slow that the trim window of code 0 stops the whole run with "no two clock
+  edges" or "fewer than three whole periods" before code 63 is measured.
+- Fix: not yet: the fault stays as a listed miss on signoff/pending; the trim windows should
+  print a slow ring's frequency rather than stop.

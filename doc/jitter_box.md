@@ -1,15 +1,15 @@
 # Period jitter over the supply and temperature box
 
-Made by `make sweep-jitter-box` (commit 4d690e2, with uncommitted changes): benches/jitter_box.py ran
+Made by `make sweep-jitter-box` (commit aeff2bf, with uncommitted changes): benches/jitter_box.py ran
 
-    signoff sim signoff/bugosc.toml jitter --corner tt,ss_cold,ff_hot --at vdd=1.62,1.98 --at temp=-40,85 --samples 0 -j 5 --out build/jitter_box/box
-    signoff sim signoff/bugosc.toml jitter --corner tt,ss_cold,ff_hot --at vdd=1.8 --at temp=27 --samples 0 -j 5 --out build/jitter_box/nom
+    signoff sim signoff/bugosc.toml jitter --corner tt,ss_cold,ff_hot --at vdd=1.62,1.98 --at temp=-40,85 --samples 0 -j 2 --out build/jitter_box/box
+    signoff sim signoff/bugosc.toml jitter --corner tt,ss_cold,ff_hot --at vdd=1.8 --at temp=27 --samples 0 -j 2 --out build/jitter_box/nom
 
-Schematic netlists. Each run is the jitter bench (an estimate from .noise, not a transient measurement):
+Netlists as run: extracted bugosc_core; schematic bugosc_decap, bugosc_ref, bugosc_restore, bugosc_sense, sky130_fd_sc_hd__dlclkp_1. Each run is the jitter bench (an estimate from .noise, not a transient measurement):
 the 8 MHz code found at 27 C, 1.8 V at the run's process corner, then the ring at the run's supply
 and temperature; terms in ps (stage, bias white, bias flicker, starve flicker, restorer; total their
 root-sum-square). The kit's res_high_po has no flicker model: the poly resistors' flicker is not in
-the bias flicker term. 15 runs, 0 failed; CPU 34.1 min, wall 9.0 min (-j 5).
+the bias flicker term. 15 runs, 1 failed; CPU 38.8 min, wall 67.8 min (-j 2).
 
 ## tt (tt, typical R and C)
 
@@ -43,7 +43,7 @@ Worst at ss_cold: 132.1 ps at 1.98 V, -40 C (run folder build/jitter_box/box/spe
 | 1.62 | 85 | 16 | 10.712 | 63.3 | 52.4 | 29.9 | 16.2 | 4.7 | 8.6 | 1.003 | -0.041 |
 | 1.8 | 27 | 16 | 8.077 | 90.8 | 69.5 | 49.4 | 28.3 | 6.7 | 11.0 | 1.015 | 0.078 |
 | 1.98 | -40 | 16 | 5.282 | 158.3 | 106.5 | 99.4 | 59.0 | 10.7 | 15.4 | 0.863 | 0.315 |
-| 1.98 | 85 | 16 | 7.030 | 109.0 | 82.8 | 61.7 | 31.7 | 6.8 | 12.8 | 0.871 | 0.372 |
+| 1.98 | 85 | failed: cannot read /work/main/build/jitter_box/box/spec/jitter/ff_hot_temp_85.0_vdd_1.98/jitter_terms.txt: [Errno 2] No such file or directory: '/work/main/build/jitter_box/box/spec/jitter/ff_hot_temp_85.0_vdd_1.98/jitter_terms.txt' |||||||||
 
 Worst at ff_hot: 158.3 ps at 1.98 V, -40 C (run folder build/jitter_box/box/spec/jitter/ff_hot_temp_-40.0_vdd_1.98).
 
