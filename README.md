@@ -24,7 +24,9 @@ output without a glitch. Its main figure is period jitter per microwatt. Supply 
 The table is signoff's own (build/signoff/bugosc/spec/table.md), copied from `make test` run by
 `.ci/run` in a fresh clone of commit aeff2bf with an empty HOME (`signoff run
 signoff/bugosc.toml`, every corner, mismatch samples as the rows ask; 34 minutes on 8 cores,
-229 CPU-minutes; verdict of the spec check OPEN, every failing row on signoff/pending). Every
+229 CPU-minutes; verdict of the spec check OPEN, every failing row on signoff/pending), and
+again in a fresh clone of 93be591 (the same circuit; 34.5 minutes, 240 CPU-minutes, SIGNOFF OPEN
+for bugosc and SIGNOFF PASS for core). Every
 transistor figure comes from the whole macro with bugosc_core extracted from its drawn layout
 (layout/core.py, capacitance only) and the other blocks (reference, sense, decaps, restorer,
 output buffer, kit cells) as schematics; signoff's Status says "on the schematic" because those
