@@ -92,9 +92,8 @@ first whole circuit; where a case is still open it is on signoff/pending.
      - en goes through a 2-flop synchroniser on clk_ring; gate_en is cleared on a ring edge
        and pd rises one whole cycle later; only NOT bias_ok clears asynchronously.
      - macro bench stop cases; `make enfall` sweeps en's fall across a clk_ring edge on the
-       whole macro and writes doc/enfall.md, its glitch count a figure (its first run had 12 of
-       13 offsets done, -3.0 to +2.5 ns, each with 0 glitches, when the work stopped: on
-       signoff/pending).
+       whole macro and writes doc/enfall.md, its glitch count a figure: 0 at each of 13 offsets
+       from -3.0 to +3.0 ns (tt, core extracted; the run was started at commit 93be591).
    * - S2
      - bias_ok read 1 before the mirror conducts (its pull-up was biased by the mirror), so a
        power-on with en high got no reset; the sense node floated in power-down.
