@@ -120,7 +120,7 @@ through signoff.
 |---|---|---|
 | vdda, vssa | analog supply, ground | 1.62-1.98 V: reference, core, decaps, restorer, output buffer |
 | vddd | logic supply | enable inverter, qualifier, clock gates, buffers; equal to vdda |
-| en | input | 1 = run, 0 = power-down; through a sky130_fd_sc_hd__inv_1 |
+| en | input | 1 = run, 0 = power-down; through a sky130_fd_sc_hd__inv_1. Hold en low until vdda and vddd are within 1.62-1.98 V: with en high through a supply ramp slower than the poweron bench's 10 us, clk_ok can rise before the supply is in range, and the first gated periods then fail the 2 % limit |
 | trim0..trim5 | static inputs | code 0-63, NMOS switch gates only |
 | clk_out | output | gated clock into one sky130_fd_sc_hd__clkbuf_4 plus 10 fF of wire |
 | clk_ok | output | high once 16 cycles are counted and the output is ungated |

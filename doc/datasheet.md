@@ -29,7 +29,7 @@ jitter is an estimate from .noise, not a measurement.
 |---|---|---|
 | vdda, vssa | analog supply, ground | 1.62-1.98 V: reference, core, decaps, restorer, output buffer |
 | vddd | logic supply | enable inverter, qualifier, clock gates, buffers; equal to vdda |
-| en | input | 1 = run, 0 = power-down; through a sky130_fd_sc_hd__inv_1 |
+| en | input | 1 = run, 0 = power-down; through a sky130_fd_sc_hd__inv_1. Hold en low until vdda and vddd are within 1.62-1.98 V: with en high through a supply ramp slower than the poweron bench's 10 us, clk_ok can rise before the supply is in range, and the first gated periods then fail the 2 % limit |
 | trim0..trim5 | static inputs | trim code 0-63 (trim5 the MSB); NMOS switch gates only |
 | clk_out | output | gated clock, specified into one sky130_fd_sc_hd__clkbuf_4 plus 10 fF of wire |
 | clk_ok | output | high once 16 ring cycles are counted and clk_out is ungated |
@@ -183,7 +183,7 @@ error at most 0.8500<!--fig:wakeup_periods_mismatch@ss_cold_hi sample 3--> % (ss
 1.157<!--fig:ref_start_ramp@tt sample 4--> us after the ramp (tt sample 4). Power-on (poweron bench: a 10 us ramp of
 both supplies with en high, every flop and latch of the logic starting at 1): at most
 0<!--fig:poweron_glitches@tt--> glitches at a corner, largest gated period error
-0.8170<!--fig:poweron_periods@ff_hot--> % (ff_hot). signoff's verdict:
+0.8170<!--fig:poweron_periods@ff_hot--> % (ff_hot). This holds for the 10 us ramp only: with en high through a slower ramp, clk_ok can rise before the supply reaches 1.62 V and the first gated periods then fail the 2 % limit, so en is held low until vdda and vddd are in range. signoff's verdict:
 wakeup_mismatch met, wakeup_periods_mismatch
 met, ref_start_enable met, ref_start_ramp
 met, poweron_glitches met, poweron_periods
