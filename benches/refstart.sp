@@ -68,7 +68,8 @@ option temp=$t_corner
 alter @rloop[resistance] = 1e12
 alter @rdrive[resistance] = 50
 * ---- case 1: from power-down, enable at 100 ns ----
-let pz = vector(2)
+* the ring's start pulse off: a zero source (vector(n) counts 0 .. n-1, so times 0)
+let pz = vector(2) * 0
 alter @ikick[pwl] = pz
 let pe = vector(6)
 let pe[0] = 0

@@ -378,3 +378,13 @@ Run: the model bench's code deck on a patched core (a hand run of the model faul
 - Cause: the lengthening stopped at four rising crossings, but the count that follows takes
   floor((tb - r1) / P) rises, which is 3 for four rises that end near the window's end.
 - Fix: benches/trim_windows.ctl lengthens until the window holds five rises.
+
+## refstart: the ring's start pulse was 1 A in the start-up cases
+Run: reading benches/refstart.sp while writing the rewake bench.
+- Failed: the start-up cases meant to switch the ring's 5 ns start pulse off with `let pz =
+  vector(2)`, which in ngspice is the vector 0, 1: the pulse source became a constant 1 A into
+  ring_out through both start-up cases.
+- Cause: ngspice's vector(n) counts 0 .. n-1; it is not n zeros.
+- Fix: `vector(2) * 0`. `signoff sim signoff/bugosc.toml refstart --corner tt --samples 0`:
+  enable 1.853 us and ramp 0.623 us, against 1.851 and 0.618 us with the 1 A source (the ring's
+  last node was held high either way, as its first stage's input is held low).
