@@ -8,6 +8,7 @@ Hand-written. The macro deck writes, in its run folder ($SIGNOFF_DIR):
   macro_info.txt  'name = value' lines: vhigh (the logic supply, V), final_period_ns (the settled
                   period, from a separate transient that starts from the bias's DC solution) and
                   vbp_settled (the vbp diode's settled level in that transient, V)
+benches/rewake.sp writes the same two files, under the same names, in its own run folder.
 Waveforms are read at fixed fractions of vhigh: an edge at half of it, a whole pulse reaches
 0.9 of it and returns under 0.1 of it.
 
