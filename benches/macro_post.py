@@ -22,7 +22,9 @@ A run of the bench holds several wakes: each starts where en rises and ends wher
               the next wake. Around each opening, means over whole gated periods (the ring's
               edges kick the bias lines within a period): vbpf over the last period before it,
               against the settled diode level and against vbp's mean there, and the step of
-              vbpf's mean from that period to the first whole period after it.
+              vbpf's mean from that period to the first whole period after it. An opening that
+              en's fall cuts off within a period has no step (it still has the other two); the
+              last wake's opening must have one.
 The final period is the settled one from macro_info.txt (design review D2: not the record's own
 tail, where the filter's node may still be relaxing with its own time constant).
 Printed figures:
@@ -236,14 +238,19 @@ def analyse(t, clk, ok, en, filt, vbpf, vbp, vhigh, final, vbp_settled):
         gated = [r for r in rises if ok_t <= r < t1]
         before = [r for r in gated if r <= o]
         after = [r for r in gated if r >= o]
-        if len(before) < 2 or len(after) < 2:
-            raise WaveError(f"no whole gated period on both sides of the opening at "
-                            f"{o * 1e6:.3f} us")
+        if len(before) < 2:
+            raise WaveError(f"no whole gated period before the opening at {o * 1e6:.3f} us")
         f_before = mean_over(t, vbpf, before[-2], before[-1])
         res.append(f_before - vbp_settled)
         dv.append(f_before - mean_over(t, vbp, before[-2], before[-1]))
-        step.append(mean_over(t, vbpf, after[0], after[1]) - f_before)
         last_open = o
+        if len(after) < 2:
+            # en fell within a period of the opening (a stop at any phase, as in the rewake
+            # bench): no whole period after it to take a step from; the last wake runs on
+            if k + 1 == len(wakes):
+                raise WaveError(f"no whole gated period after the opening at {o * 1e6:.3f} us")
+            continue
+        step.append(mean_over(t, vbpf, after[0], after[1]) - f_before)
     if last_open is None or last_open < last[0]:
         raise WaveError("the last wake never opened the filter")
 

@@ -266,3 +266,8 @@ the other blocks as schematics.
      - The vbn leg's PMOS (MPL) takes vbpf.
      - jitter bench's terms at ss_cold_hi: bias_white 80.2 ps, bias_flicker 48.8 ps, stage 91.9
        ps, total 132.5 ps (extracted core).
+   * - D6
+     - A power-down of 25-40 ns left the reference off at ss_cold; en's return brought no clock.
+     - serious
+     - MPU drives the start-up node high until a copy of pg carries current.
+     - rewake rows at the four locked corners.

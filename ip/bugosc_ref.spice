@@ -7,8 +7,9 @@
 * I2*R = Ut*ln(K) in weak inversion (bulk at vssa, so n cancels), K = 8 as a current-density
 * ratio: 8 units of M2 at I2 against 3 units of M1 at I1 = 3*I2.  iref = 4*I2, about 2.0 uA at
 * tt, 27 C (I2*R = 65 mV there, 1.22*Ut*ln 8: moderate-inversion excess).  iref ~ T/R(T).
-* Branches I1 = 1.49, I2 = 0.50, iref = 1.97 uA: 3.96 uA in all at tt.  The 3:1 split puts the
-* larger current on the diode that drives the pair's gate line (gm/C), for the 0.6 us start-up.
+* Branches I1 = 1.49, I2 = 0.50, iref = 1.97 uA: 3.96 uA at tt, and 9 nA in the start-up's
+* detector (MPA-MNA).  The 3:1 split puts the larger current on the diode that drives the
+* pair's gate line (gm/C), for the 0.6 us start-up.
 * Hand-written. Wire loads (Cw_*) are estimates and go once the block is drawn.
 .subckt bugosc_ref vdda vssa pd iref iok iov
 
@@ -71,10 +72,24 @@ XMSK iok s pk vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=
 XMP7_0 pv pg vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMSV iov s pv vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- Start-up: draws nothing once running (s = 0; MSI below threshold, 13 pA at ff_hot) ----
-* s: preset to vdda in power-down (MPRE), coupled up by a supply ramp (MCC, 0.28 pF),
-* cleared by MS2 once ng nears its running level (40/1: wide, so the kick ends on time)
-XMPRE s pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- Start-up: once running, only the detector branch MPA-MNA draws current (5-14 nA) ----
+* s: pulled to vdda by MPU while a is low, coupled up by a supply ramp (MCC, 0.28 pF),
+* cleared by MS2 once ng nears its running level (40/1: wide, so the kick ends on time).
+* a: high only while the loop carries current.  MPA, a 1/1 copy of M4 (0.4 of a unit, about
+* 0.2 uA when saturated), pulls up against MNA, a 0.42/4 copy of M1 (about 1/86 of a unit,
+* 6 nA at tt): some 30 to 1 at any loop current, so a sits within 2 mV of vdda while the loop
+* runs and MPU is off (running operating point at the four locked corners, ring held: 5-14 nA
+* in the branch; hand runs of the analog part).  pd clears a at once (MAC), so MPU has s at
+* vdda within 10 ns of pd rising (20 ns at ss, -40 C, 1.62 V), no later than the clamps empty
+* the loop (20-40 ns).  After a power-down of any length, and in a supply ramp from 0 V, a is
+* low and rises only once pg carries current (the kick's own pull on pg raises it; MS2 then
+* ends the kick), so s is driven high, and the kick runs, until the loop conducts.
+XMPA a pg vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNA a ng vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMAC a pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 2/0.5: several times MS2's current while ng is still at its running level, and it sets s's
+* 0.3 pF within the clamps' time
+XMPU s a vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCC s vdda s vssa sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMS2 s ng vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * Kick while s is high: MSTP pulls pg (a few uA), MST charges ng from vdda,
@@ -84,8 +99,12 @@ XMSWN sa pdb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 XMST sd s ng vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSW sd pd vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSH nc s ng vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Static guarantee (no dead operating point): diode pg -> nc conducts only while
-* pg - nc > VT, i.e. with the reference off; running, pg - nc is -0.30 V (ss_cold) to +0.26 V (ff_hot)
+
+* Diode pg -> nc: conducts while pg - nc is above its threshold, as with the loop off in a
+* supply ramp, and adds to the kick there (ramp case, refstart bench at ss_cold: 1.98 us after
+* the ramp, 2.19 us without it).  It is no start-up of its own: at ss, -40 C it falls below
+* its threshold with the loop still off.  Running, pg - nc is -0.30 V (ss_cold) to +0.26 V
+* (ff_hot).
 XMSI pg pg si vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSWI si pdb nc vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -127,6 +127,20 @@ def test_worst_filter_residual_and_step_in_both_orders_with_their_sign():
     assert a["filt_dv_open_uv"] == pytest.approx(-3, abs=0.5)
 
 
+def test_an_opening_cut_off_by_en_gives_no_step_but_its_residual():
+    # the first wake's filter opens 0.1 us before en falls: less than a period after it
+    wakes = [(0.2e-6, 3.0e-6, 3.0e-6 + OPEN + 0.1e-6), (10e-6, 12.5e-6, None)]
+    a = run(build(wakes, 16e-6, res=[-80e-6, 50e-6], step=[-60e-6, 20e-6]))
+    b = run(build(wakes, 16e-6, res=[50e-6, -80e-6], step=[-60e-6, 20e-6]))
+    assert a["filt_openings"] == 2
+    assert a["filt_res_open_uv"] == pytest.approx(-80, abs=0.5)
+    assert b["filt_res_open_uv"] == pytest.approx(-80, abs=0.5)
+    assert a["filt_step_open_uv"] == pytest.approx(20, abs=0.5)
+    # the last wake's opening cut off the same way still fails
+    with pytest.raises(mp.WaveError):
+        run(build([(0.2e-6, 3.0e-6, None)], 3.0e-6 + 2e-6 + 0.1e-6, open_after=2e-6))
+
+
 def test_a_wake_stopped_before_its_opening_is_judged():
     # the middle wake stops 0.5 us after clk_ok, before filt; its gated periods still count
     wakes = [(0.2e-6, 3.0e-6, 8e-6), (9e-6, 11e-6, 11.5e-6), (12.5e-6, 14.5e-6, None)]

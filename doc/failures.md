@@ -379,12 +379,44 @@ Run: the model bench's code deck on a patched core (a hand run of the model faul
   floor((tb - r1) / P) rises, which is 3 for four rises that end near the window's end.
 - Fix: benches/trim_windows.ctl lengthens until the window holds five rises.
 
+## Reference start-up: a short power-down left it off
+Run: `signoff sim signoff/bugosc.toml rewake --corner ss_cold` on the reference as it was (core
+extracted; the bench's flop then added 1 ns, so the holds ran 11, 26, 41 and 61 ns); hand runs of the analog part (ring held, pd through the macro's kit buf_1) with one
+pd pulse of 2-1000 ns from a running state at the four locked corners.
+- Failed: after en returned 25 ns after pd rose, bias_ok did not rise again within the 5.8 us
+  left to the window, and clk_ok never came; after 10 ns the wake-up took 5.47 us (limit 5). The
+  hand runs: after 19 ns at ss_cold and 9 ns at ss_cold_hi bias_ok did not return within 6 us.
+- Cause: the start-up node s was set in power-down only by a 0.42/1 PMOS on pdb against MS2,
+  which holds s down while ng is still at its running level. At ss, -40 C the clamps empty the
+  loop before s is high; when pd falls then, s is left part-way up with nothing driving it (MS2
+  off, the precharge PMOS off), too low for the kick. The diode MSI from pg to nc falls below
+  its threshold at -40 C with the loop still off, so it does not start it either.
+- Fix: s is driven by MPU (2/0.5) while a node a reads that the loop carries no current: a is
+  pulled up by a copy of pg and down by a small copy of ng, and cleared by pd. pd sets s within
+  10-20 ns; after pd falls, s stays driven until pg carries current. The old 0.42/1 preset goes;
+  MSI stays, since it shortens the supply-ramp case at ss_cold (1.98 against 2.19 us). Hand runs
+  at tt, ss and ff, 1.62 and 1.98 V, -40 and 85 C: bias_ok 0.78-1.47 us after pd falls for
+  every power-down of 5-40 ns, and 0.50-1.09 us from the dead state (ng, nc at 0, pg at vdda, s
+  and a at 0) with en high.
+
 ## refstart: the ring's start pulse was 1 A in the start-up cases
 Run: reading benches/refstart.sp while writing the rewake bench.
 - Failed: the start-up cases meant to switch the ring's 5 ns start pulse off with `let pz =
   vector(2)`, which in ngspice is the vector 0, 1: the pulse source became a constant 1 A into
   ring_out through both start-up cases.
 - Cause: ngspice's vector(n) counts 0 .. n-1; it is not n zeros.
-- Fix: `vector(2) * 0`. `signoff sim signoff/bugosc.toml refstart --corner tt --samples 0`:
-  enable 1.853 us and ramp 0.623 us, against 1.851 and 0.618 us with the 1 A source (the ring's
-  last node was held high either way, as its first stage's input is held low).
+- Fix: `vector(2) * 0`. `signoff sim signoff/bugosc.toml refstart --corner tt --samples 0`,
+  with the reference mended for the short power-down: enable 1.853 us and ramp 0.623 us, against
+  1.851 and 0.621 us with the 1 A source (the same, on the previous deck); the ring's last node
+  was held high either way, as its first stage's input is held low.
+
+## rewake: a filter opening just before en's fall stopped the figures
+Run: `signoff sim` of a copy of the rewake bench with power-downs of 100-400 ns, ss_cold.
+- Failed: benches/macro_post.py stopped with "no whole gated period on both sides of the opening"
+  for a wake whose filter opened 0.17 us before en fell.
+- Cause: the rewake bench's stops come at no set phase of the wake, so the qualifier can open the
+  filter less than a period before en falls; macro_post wanted a whole period after every
+  opening, as the macro bench's wakes stop before theirs or run on after it.
+- Fix: such an opening gives its residuals but no step; the last wake's opening must still have
+  a whole period after it (tests/test_macro_post.py). That run's figures: wake-up at most
+  4.15 us, gated period error at most 1.57 % (after 150 ns), no glitch.
