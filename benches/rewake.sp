@@ -22,9 +22,9 @@ rewake: the whole macro wakes again after power-downs of 10, 25, 40 and 60 ns
 *      end                TF(3) + 0.7 us + W, W = 2 us + 36 final periods: wake 4 counts,
 *                         puts the filter in and runs on with it, as the macro bench's last wake
 *    WC = 5.5 us: a wake that never raises clk_ok counts its whole window, more than the 5 us
-*    limit. 0.7 us covers the qualifier's stop (three to four cycles, at most 0.55 us at the
-*    slowest ring) and the longest H; an error stops the run if a window came out shorter
-*    than WC or a hold is off its setting by more than 2 ns.
+*    limit. 0.7 us covers the qualifier's stop (two to three cycles: 0.27-0.53 us in the runs
+*    at tt, ss_cold and ss_cold_hi) and the longest H; an error stops the run if a window came
+*    out shorter than WC or a hold is off its setting by more than 2 ns.
 * Figures: benches/macro_post.py, the macro bench's arithmetic, reads the waveforms of run 3
 * and the settled period and diode level of run 2, which this deck writes in its own run folder
 * under the macro bench's file names: wake_us (the longest of the four wakes, from en rising to
@@ -45,8 +45,8 @@ Cwire clk_out 0 10f   $ the integrator's wire to the clock buffer
 * low so that a window's ring starts at once (in run 3 the ring is parked low there anyway)
 .nodeset v(xdut.bias_ok)={vddd}
 .ic v(xdut.ring)=0
-* ---- en from bench logic: a flop set by wake pulses or by pd delayed H(k) while case k is
-* armed, cleared by stop pulses ----
+* ---- en from bench logic: a flop set by pd delayed H(k) while case k is armed (and held set
+* through vset for runs 1 and 2), cleared by stop pulses ----
 Vset vset 0 pwl(0 0)
 Vstop vstop 0 pwl(0 0)
 Varm1 varm1 0 pwl(0 0)

@@ -80,15 +80,14 @@ XMSV iov s pv vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=
 * 6 nA at tt): some 30 to 1 at any loop current, so a sits within 2 mV of vdda while the loop
 * runs and MPU is off (running operating point at the four locked corners, ring held: 5-14 nA
 * in the branch; hand runs of the analog part).  pd clears a at once (MAC), so MPU has s at
-* vdda within 10 ns of pd rising (20 ns at ss, -40 C, 1.62 V), no later than the clamps empty
-* the loop (20-40 ns).  After a power-down of any length, and in a supply ramp from 0 V, a is
-* low and rises only once pg carries current (the kick's own pull on pg raises it; MS2 then
-* ends the kick), so s is driven high, and the kick runs, until the loop conducts.
+* vdda within 10 ns of pd rising (up to 20 ns at 1.62 V, -40 C).  After a power-down of any
+* length a is low, and it rises only once pg carries current (the kick's own pull on pg raises
+* it; MS2 then ends the kick), so s is driven high, and the kick runs, until the loop conducts,
+* whatever state the clamps had reached.
 XMPA a pg vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNA a ng vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMAC a pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2/0.5: several times MS2's current while ng is still at its running level, and it sets s's
-* 0.3 pF within the clamps' time
+* 2/0.5: takes s (about 0.3 pF) to vdda within those 10-20 ns, while MS2 still conducts
 XMPU s a vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCC s vdda s vssa sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMS2 s ng vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
