@@ -35,7 +35,7 @@ Status says "on the schematic" because those blocks are not drawn, and the Netli
 what ran. The qualifier runs in d_cosim. Period jitter is an estimate from .noise of one stage and
 of the bias lines, weighted by measured shares and sensitivities, not a transient measurement.
 The rows after the locked ones (with mismatch at one corner, reference start-up at every corner,
-power-on) are the project's own. The [datasheet](doc/datasheet.md) is filled from the same run.
+power-on, wake-up after power-downs of 10-60 ns) are the project's own. The [datasheet](doc/datasheet.md) is filled from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -75,7 +75,33 @@ power-on) are the project's own. The [datasheet](doc/datasheet.md) is filled fro
 Not met: only the stretch rows (jitter 132 ps against 120, duty 55.7 % against 47-53). The
 planted fault trim_bit_weights stays a listed miss: layout/core.py refuses to draw its netlist.
 
-Other figures of the same run: the model bench's agreement is 0.15-0.16 % at tt, ss_cold and
+Since that run the reference's start-up has changed (commit 0b4cc5d: its start-up node is driven
+high until the loop conducts, after a power-down of any length) and the rewake rows have been
+added. `.ci/run` of the new commits was started in a fresh clone but had not finished when this
+README was last written, so the table above is the earlier circuit's and its rows stand for the
+new one only as far as the single-bench runs below reach. The new rows, from `signoff sim
+signoff/bugosc.toml rewake --corner C` on the mended circuit (core extracted, other blocks
+schematic; tt with the bench as committed, the other three with an earlier version of its logic
+whose flop added 1 ns, so that the holds ran 11, 26, 41 and 61 ns):
+
+| Row | Limit | tt | ss_cold | ss_cold_hi | ff_hot | Unit |
+|---|---|---|---|---|---|---|
+| en's return to the first gated edge after the count, after pd was high 10, 25, 40 or 60 ns, 8 MHz code | at most 5 | 3.269 | 4.050 | 4.346 | 3.254 | us |
+| Largest deviation of any gated period from the final period, same wakes | at most 2 | 0.338 | 1.591 | 0.769 | 1.048 | % |
+| clk_out pulses before clk_ok, runts and short pulses, same wakes | at most 0 | 0 | 0 | 0 | 0 | |
+
+The runs of that CI (commit 0b4cc5d) that had ended by then, read from their run folders and all
+within their limits: macro at the four corners, wake-up 3.245-4.415 us (ss_cold_hi; 4.299 us in
+the table), gated periods 0.337-1.047 %, no glitch, active current 17.29 uA at tt; pd 10.3-22.6 nA;
+refstart at the four corners, enable 1.51-2.54 us and ramp 0.43-1.98 us, and its five tt samples
+1.83-2.00 / 0.58-1.08 us; jitter 87.0-132.0 ps; drift 28.5-34.0 % (33.8-36.6 % over its three
+ff_hot mismatch samples); model agreement 0.148-0.152 %; qual_bench 0 failures, qual_reset 0
+unknown outputs, qual_flow 0 route violations with 34.85 / 0.132 ns setup / hold slack. Not ended
+by then: the macro bench's mismatch samples, poweron, rewake and the planted faults. On the
+reference as it was, the rewake bench at ss_cold gave a 5.47 us wake-up after 10 ns and no clk_ok
+within 5.8 us after 25 ns.
+
+Other figures of the c6c2b81 run: the model bench's agreement is 0.15-0.16 % at tt, ss_cold and
 ff_hot; at each corner's own supply and temperature the model's wake-up reads 3.46 / 3.74 /
 3.50 us against the transistors' 3.32 / 4.14 / 3.30 us, its jitter 85.7 / 87.8 / 104.9 ps against
 the estimate's 85.6 / 106.7 / 109.0 ps (tt, ss_cold, ff_hot). The logic's current (design review
