@@ -94,12 +94,13 @@ The runs of that CI (commit 0b4cc5d) that had ended by then, read from their run
 within their limits: macro at the four corners, wake-up 3.245-4.415 us (ss_cold_hi; 4.299 us in
 the table), gated periods 0.337-1.047 %, no glitch, active current 17.29 uA at tt, and over its
 three ss_cold_hi mismatch samples wake-up 4.375-4.609 us (4.492 us at most in the table) and
-gated periods 0.764-0.897 %; pd 10.3-22.6 nA;
+gated periods 0.764-0.897 %; poweron at the four corners, no glitch and gated periods within
+0.331-0.817 %; pd 10.3-22.6 nA;
 refstart at the four corners, enable 1.51-2.54 us and ramp 0.43-1.98 us, and its five tt samples
 1.83-2.00 / 0.58-1.08 us; jitter 87.0-132.0 ps; drift 28.5-34.0 % (33.8-36.6 % over its three
 ff_hot mismatch samples); model agreement 0.148-0.152 %; qual_bench 0 failures, qual_reset 0
 unknown outputs, qual_flow 0 route violations with 34.85 / 0.132 ns setup / hold slack. Not ended
-by then: poweron, rewake, the planted faults and signoff/core.toml. On the
+by then: rewake, the planted faults and signoff/core.toml. On the
 reference as it was, the rewake bench at ss_cold gave a 5.47 us wake-up after 10 ns and no clk_ok
 within 5.8 us after 25 ns.
 
