@@ -100,8 +100,8 @@ refstart at the four corners, enable 1.51-2.54 us and ramp 0.43-1.98 us, and its
 1.83-2.00 / 0.58-1.08 us; jitter 87.0-132.0 ps; drift 28.5-34.0 % (33.8-36.6 % over its three
 ff_hot mismatch samples); model agreement 0.148-0.152 %; qual_bench 0 failures, qual_reset 0
 unknown outputs, qual_flow 0 route violations with 34.85 / 0.132 ns setup / hold slack. Not ended
-by then: rewake at ss_cold, ss_cold_hi and ff_hot (at tt it gave 3.269 us, 0.338 %, no glitch,
-as the single-bench run), the planted faults and signoff/core.toml. On the
+by then: rewake at ff_hot (at tt, ss_cold and ss_cold_hi it gave 3.269 / 4.052 / 4.343 us and
+0.338 / 1.587 / 0.766 %, no glitch), the planted faults and signoff/core.toml. On the
 reference as it was, the rewake bench at ss_cold gave a 5.47 us wake-up after 10 ns and no clk_ok
 within 5.8 us after 25 ns.
 
