@@ -420,3 +420,13 @@ Run: `signoff sim` of a copy of the rewake bench with power-downs of 100-400 ns,
 - Fix: such an opening gives its residuals but no step; the last wake's opening must still have
   a whole period after it (tests/test_macro_post.py). That run's figures: wake-up at most
   4.15 us, gated period error at most 1.57 % (after 150 ns), no glitch.
+
+## rewake: bench logic built from vector(n), and a measure of exactly 0 V
+Run: writing benches/rewake.sp; `signoff sim` of it at ss_cold on the reference as it was.
+- Failed: the first version set its sources with `vector(n)`, which counts 0 .. n-1, so en's
+  flop would have been held set and stopped at t = 0; and a run was voided because bias_ok, held
+  at 0 V by the dead reference, gave a max measure of exactly 0, which signoff reads as a window
+  outside the run.
+- Cause: ngspice's vector(n) is not n zeros; a flat 0 V level measures as exactly 0.
+- Fix: `vector(n) * 0` for every zero source; bias_ok is measured 1 V up (bok_up). Both before
+  any committed run of the deck.
