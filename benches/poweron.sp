@@ -10,10 +10,11 @@ poweron: the whole macro's power-on with en held high, from every flop and latch
 * Three kinds of transient, every one of the same circuit:
 * 1. The 8 MHz code at 27 C and 1.8 V (trim_windows.ctl, search mode, on xdut.clk_ring), each
 *    window from the operating point with en high (bias_ok steered high, the ring's last node held
-*    low for the operating point), 1 us to settle, then 1.5 us measured, as in the macro bench.
+*    low for the operating point), 0.5 us to settle, then 1 us measured, as in the macro bench.
 * 2. The settled reference at the corner's supply and temperature (design review D2): the same
-*    window with the 8 MHz code, every bias line and the filter's node at their DC solution; its
-*    mean period is the final period that every gated period is judged against, and f_out_mhz.
+*    window with the 8 MHz code (0.5 us, then 1.5 us measured), every bias line and the filter's
+*    node at their DC solution; its mean period is the final period that every gated period is
+*    judged against, and f_out_mhz.
 *    The filter's bypass stays closed in it, as in the macro bench's: d_cosim sends an output only
 *    when it differs from the last one sent, and that table outlives a transient, so the preset's
 *    gate_en, clk_ok and filt (1, as at the end of the search's windows) never reach the circuit
@@ -41,6 +42,8 @@ poweron: the whole macro's power-on with en held high, from every flop and latch
 * the first rising clk_ring edge, both latches' true nodes just before it, the qualifier's own
 * gate_en and clk_ok before bias_ok rose, and when filt rose.
 .include ../ip/bugosc.spice
+* KLU as the sparse solver: the default solver's equations, solved about 1.25 times faster here
+.option klu
 .model bugosc_qual_cosim d_cosim(simulation="$ROOT/build/cosim/bugosc_qual_cosim_ones.so"
 + delay=300p)
 Vsupa vdda_s 0 {vdd}
@@ -91,8 +94,8 @@ let p[1] = 1.8
 alter @ven[pwl] = p
 set tw_clk = xdut.clk_ring
 set tw_high = xdut.bias_ok
-let tw_run = 1u
-let tw_meas = 1.5u
+let tw_run = 0.5u
+let tw_meas = 1u
 let tw_vhi = 1.8
 let tw_vset = v_corner
 let tw_search = 1
@@ -114,6 +117,7 @@ alter @ven[pwl] = p
 let tw_search = 0
 let tw_n = 1
 let tw_codes[0] = code8
+let tw_meas = 1.5u
 let tw_vhi = v_corner
 let tw_vset = v_corner
 .endc

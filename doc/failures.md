@@ -430,3 +430,22 @@ Run: writing benches/rewake.sp; `signoff sim` of it at ss_cold on the reference 
 - Cause: ngspice's vector(n) is not n zeros; a flat 0 V level measures as exactly 0.
 - Fix: `vector(n) * 0` for every zero source; bias_ok is measured 1 V up (bok_up). Both before
   any committed run of the deck.
+
+## CI: over its 7200 s once the rewake bench was added
+Run: `.ci/run` in a fresh clone of commit 0b4cc5d with an empty HOME, and CI of the same commits.
+- Failed: neither finished within 7200 s. The local run was still in its benches 155 minutes
+  in (rewake at ff_hot running; the planted faults and signoff/core.toml not begun): whole-macro
+  runs took 32-45 minutes each with seven other runs beside them (macro seven runs, rewake four,
+  poweron four, pd four), carries 30 runs of about 5 minutes, and the rewake runs, whose rows
+  came last in signoff/bugosc.toml, started 95-110 minutes in.
+- Cause: four rewake runs of about 40 minutes were added to a CI that already took 66 minutes,
+  on a machine that ran the same decks about twice as slowly as when that time was taken; and
+  signoff starts runs in the order of the rows, so the longest runs began last.
+- Fix: KLU as the sparse solver in the transient decks of CI except jitter's .noise (pd at tt
+  462 s against 577 s, two runs side by side; macro at ss_cold gave the same wake-up, period
+  error, code and current to the last printed digit, pd 13.65 against 13.61 nA); the carries
+  windows from 0.5 us instead of 1 us (steps within 0.03 points of the old ones at tt and
+  ss_cold); poweron's search windows as the macro bench's (0.5 us settling and 1 us measured
+  instead of 1 and 1.5 us); and the project's own rows ordered longest first (rewake, the
+  macro's mismatch samples, poweron). Device bypass (`.option bypass=1`) was tried and dropped:
+  pd at ss_cold read 12.36 against 13.65 nA, and 0.80 against 1.71 uA 0.5 us after en fell.
