@@ -443,9 +443,14 @@ Run: `.ci/run` in a fresh clone of commit 0b4cc5d with an empty HOME, and CI of 
   signoff starts runs in the order of the rows, so the longest runs began last.
 - Fix: KLU as the sparse solver in the transient decks of CI except jitter's .noise (pd at tt
   462 s against 577 s, two runs side by side; macro at ss_cold gave the same wake-up, period
-  error, code and current to the last printed digit, pd 13.65 against 13.61 nA); the carries
-  windows from 0.5 us instead of 1 us (steps within 0.03 points of the old ones at tt and
-  ss_cold); poweron's search windows as the macro bench's (0.5 us settling and 1 us measured
-  instead of 1 and 1.5 us); and the project's own rows ordered longest first (rewake, the
-  macro's mismatch samples, poweron). Device bypass (`.option bypass=1`) was tried and dropped:
-  pd at ss_cold read 12.36 against 13.65 nA, and 0.80 against 1.71 uA 0.5 us after en fell.
+  error, code and current to the last printed digit, pd 13.65 against 13.61 nA); poweron's
+  search windows as the macro bench's (0.5 us settling and 1 us measured instead of 1 and
+  1.5 us); and the project's own rows ordered longest first (rewake, the macro's mismatch
+  samples, poweron). With these, `.ci/run` of commit 96ed145 ran its benches in 103 minutes
+  (signoff's spec check: 6167 s).
+- Tried and dropped: device bypass (`.option bypass=1`): pd at ss_cold read 12.36 against
+  13.65 nA, and 0.80 against 1.71 uA 0.5 us after en fell. `trtol=70` beside reltol 1e-4 in the
+  macro bench: the same figures at ff_hot and ss_cold and no shorter run. carries windows from
+  0.5 us instead of 1 us (within 0.03 points of the old steps at tt and ss_cold, in about 60 % of
+  the time): not settled at ff_hot, where code 15's halves differed by 0.66 % in all ten mismatch
+  samples of that CI, which gave no carries figure there; back to 1 us.
