@@ -205,8 +205,8 @@ class Filler:
         return self._report
 
     def status(self, row):
-        """signoff's verdict on a row: met, missed, missed (pending), not measured; stretch rows
-        from their note."""
+        """signoff's verdict on a row: met, missed, missed (pending), not measured, no verdict
+        (signoff's error: runs without a value); stretch rows from their note."""
         spec = self.spec_check()
         items = [it for it in spec["items"] if isinstance(it, dict) and it.get("name") == row]
         if len(items) > 1:
@@ -220,6 +220,8 @@ class Filler:
                 return "not measured"
             if status == "fail":
                 return "missed, on signoff/pending" if it.get("pending") else "missed"
+            if status == "error":
+                return "no verdict in this run (some of its runs gave no value)"
             raise FillError(f"{self.run / 'report.json'}: row {row} has status {status!r}")
         notes = [n for n in spec.get("notes", [])
                  if isinstance(n, str) and n.startswith(f"stretch row {row}, ")]

@@ -1,4 +1,5 @@
 """Tests of doc/datasheet_fill.py, which fills the datasheet's template from a signoff run."""
+import json
 import pathlib
 import re
 import shutil
@@ -166,3 +167,20 @@ def test_datasheet_template_markers_are_well_formed():
     blocks = set(re.findall(r"<!--bench:(\w+)-->", text))
     assert blocks == set(re.findall(r"<!--/bench:(\w+)-->", text)) == {"model", "qual_flow"}
     assert "{{" not in df.MARKER.sub("", text) and "}}" not in df.MARKER.sub("", text)
+
+
+def test_error_status_says_no_verdict(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(RUN, run)
+    report = run / "report.json"
+    data = json.loads(report.read_text())
+    items = data["checks"]["spec"]["items"]
+    row = next(it for it in items if it.get("status") == "pass")
+    row["status"] = "error"
+    report.write_text(json.dumps(data))
+    out = filler(run).fill("{{status:%s}}" % row["name"])
+    assert out == "no verdict in this run (some of its runs gave no value)"
+    row["status"] = "broken"
+    report.write_text(json.dumps(data))
+    with pytest.raises(df.FillError, match="has status 'broken'"):
+        filler(run).fill("{{status:%s}}" % row["name"])

@@ -21,103 +21,94 @@ output without a glitch. Its main figure is period jitter per microwatt. Supply 
 
 ## Results
 
-The table is signoff's own (build/signoff/bugosc/spec/table.md), copied from `make test` run by
-`.ci/run` in a fresh clone of commit c6c2b81 with an empty HOME (`signoff run
-signoff/bugosc.toml`, every corner, mismatch samples as the rows ask): 66 minutes on 8 cores,
-about 350 CPU-minutes of runs (macro 104, carries 57, poweron 45, pd 32, model 30, mirror_dc 23,
-refstart 21, drift 16, jitter 10, qual_bench 5, coverage 3, qual_flow 1; summed run times, one
-thread a run), plus 17 minutes of planted faults. That is over the 30 minutes CI aims at. Verdict:
-SIGNOFF OPEN for bugosc (every row met; one planted fault, trim_bit_weights, is a listed miss on
-signoff/pending) and SIGNOFF PASS for core. Every transistor figure comes from the whole macro
-with bugosc_core extracted from its drawn layout (layout/core.py, capacitance only) and the other
-blocks (reference, sense, decaps, restorer, output buffer, kit cells) as schematics; signoff's
-Status says "on the schematic" because those blocks are not drawn, and the Netlist column says
-what ran. The qualifier runs in d_cosim. Period jitter is an estimate from .noise of one stage and
-of the bias lines, weighted by measured shares and sensitivities, not a transient measurement.
-The rows after the locked ones (with mismatch at one corner, reference start-up at every corner,
-power-on, wake-up after power-downs of 10-60 ns) are the project's own. The [datasheet](doc/datasheet.md) is filled from the same run.
+The table is signoff's own (build/signoff/bugosc/spec/table.md), from `make test` run by
+`.ci/run` in a fresh clone of commit 96ed145 with an empty HOME (`signoff run
+signoff/bugosc.toml`, every corner, mismatch samples as the rows ask), except the two carries
+rows. In that run the carries windows started at 0.5 us, which is not settled at ff_hot, and its
+ten ff_hot samples gave no figure, so that run's verdict for bugosc was SIGNOFF FAIL (every
+other row met; three of the four planted faults caught, trim_bit_weights a listed miss), and
+SIGNOFF PASS for core. The carries rows here come from `signoff sim
+signoff/bugosc.toml carries --corner tt,ss_cold,ff_hot` of commit 58715e6 (windows from 1 us
+again, all 30 mismatch runs), whose deck is the one committed. Every other deck in that CI is the
+one committed; after it only the model bench's and qual_bench's commands changed, to run their
+independent decks side by side (MODEL_JOBS; the same decks). Every transistor figure comes from
+the whole macro with bugosc_core extracted from its drawn layout (layout/core.py, capacitance
+only) and the other blocks (reference, sense, decaps, restorer, output buffer, kit cells) as
+schematics; signoff's Status says "on the schematic" because those blocks are not drawn, and the
+Netlist column says what ran. The qualifier runs in d_cosim. Period jitter is an estimate from
+.noise of one stage and of the bias lines, weighted by measured shares and sensitivities, not a
+transient measurement. The rows after the locked ones (wake-up after power-downs of 10-60 ns,
+mismatch at one corner, power-on, reference start-up at every corner) are the project's own. The
+[datasheet](doc/datasheet.md) is filled from the same runs.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Frequency at code 0, 27 C, 1.8 V | at most 6.5 | 5.1206 | MHz | ff_hot temp=27 vdd=1.8 | 4.0536 | 5.1206 | met on the schematic | core extracted, other blocks schematic |
-| Frequency at code 63, 27 C, 1.8 V | at least 10 | 11.633 | MHz | ss_cold temp=27 vdd=1.8 | 11.633 | 15.844 | met on the schematic | core extracted, other blocks schematic |
-| Largest adjacent step of the mirror's DC current over all 63 steps, with mismatch | at most 3.5 | 3.2704 | % | ss_cold sample 28 | 3.0198 | 3.2704 | met on the schematic | core extracted, other blocks schematic |
-| Smallest adjacent step of the mirror's DC current over all 63 steps, with mismatch | at least 0 | 0.95841 | % | ss_cold sample 12 | 0.95841 | 1.057 | met on the schematic | core extracted, other blocks schematic |
-| Largest frequency step at the major carries 15-16, 31-32, 47-48, with mismatch | at most 3.5 | 3.0054 | % | ff_hot sample 6 | 1.724 | 3.0054 | met on the schematic | core extracted, other blocks schematic |
-| Smallest frequency step at the major carries 15-16, 31-32, 47-48, with mismatch | at least 0 | 0.97088 | % | ss_cold sample 4 | 0.97088 | 1.7364 | met on the schematic | core extracted, other blocks schematic |
+| Frequency at code 0, 27 C, 1.8 V | at most 6.5 | 5.1204 | MHz | ff_hot temp=27 vdd=1.8 | 4.0536 | 5.1204 | met on the schematic | core extracted, other blocks schematic |
+| Frequency at code 63, 27 C, 1.8 V | at least 10 | 11.634 | MHz | ss_cold temp=27 vdd=1.8 | 11.634 | 15.841 | met on the schematic | core extracted, other blocks schematic |
+| Largest adjacent step of the mirror's DC current over all 63 steps, with mismatch | at most 3.5 | 3.2229 | % | ss_cold sample 2 | 3.0466 | 3.2229 | met on the schematic | core extracted, other blocks schematic |
+| Smallest adjacent step of the mirror's DC current over all 63 steps, with mismatch | at least 0 | 0.92563 | % | ss_cold sample 23 | 0.92563 | 1.0594 | met on the schematic | core extracted, other blocks schematic |
+| Largest frequency step at the major carries 15-16, 31-32, 47-48, with mismatch | at most 3.5 | 2.7683 | % | ff_hot sample 3 | 1.8381 | 2.7683 | met on the schematic | core extracted, other blocks schematic |
+| Smallest frequency step at the major carries 15-16, 31-32, 47-48, with mismatch | at least 0 | 1.0108 | % | ss_cold sample 1 | 1.0108 | 1.5574 | met on the schematic | core extracted, other blocks schematic |
 | Largest deviation from 8.00 MHz over supply and temperature, 8 MHz code held | at most 40 | 33.978 | % | ff_hot | 28.452 | 33.978 | met on the schematic | core extracted, other blocks schematic |
-| Period jitter (rms), estimated from .noise, 8 MHz code | at most 250 | 132.29 | ps | ss_cold_hi | 85.566 | 132.29 | met on the schematic | core extracted, other blocks schematic |
-| Period jitter (rms), estimated from .noise, stretch | at most 120 | 132.29 | ps | ss_cold_hi | 85.566 | 132.29 | missed on the schematic (stretch) | core extracted, other blocks schematic |
+| Period jitter (rms), estimated from .noise, 8 MHz code | at most 250 | 132.01 | ps | ss_cold_hi | 86.956 | 132.01 | met on the schematic | core extracted, other blocks schematic |
+| Period jitter (rms), estimated from .noise, stretch | at most 120 | 132.01 | ps | ss_cold_hi | 86.956 | 132.01 | missed on the schematic (stretch) | core extracted, other blocks schematic |
 | Gated output frequency after trim at typical: 8.00 MHz within half of the 3.5 % step | at least 7.86, at most 8.14 | 7.962 | MHz | tt | 7.962 | 7.962 | met on the schematic | core extracted, other blocks schematic |
 | Gated output frequency at every corner, 8 MHz code: within the 40 % drift band | at least 4.8, at most 11.2 | 5.6303 | MHz | ss_cold_hi | 5.6303 | 7.962 | met on the schematic | core extracted, other blocks schematic |
-| Enable to the first gated edge after the qualifier's count, 8 MHz code | at most 5 | 4.299 | us | ss_cold_hi | 3.253 | 4.299 | met on the schematic | core extracted, other blocks schematic |
-| Largest deviation of any gated period from the final period | at most 2 | 1.047 | % | ff_hot | 0.337 | 1.047 | met on the schematic | core extracted, other blocks schematic |
+| Enable to the first gated edge after the qualifier's count, 8 MHz code | at most 5 | 4.414 | us | ss_cold_hi | 3.245 | 4.414 | met on the schematic | core extracted, other blocks schematic |
+| Largest deviation of any gated period from the final period | at most 2 | 1.047 | % | ff_hot | 0.338 | 1.047 | met on the schematic | core extracted, other blocks schematic |
 | Gated output pulses before clk_ok or shorter than a third of the final period, over wake-ups and power-down entries | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | core extracted, other blocks schematic |
-| Mean current into vdda and vddd, 8 MHz code, steady state; logic run in d_cosim added from its Liberty energy | at most 20 | 17.299 | uA | tt | 17.299 | 17.299 | met on the schematic | core extracted, other blocks schematic |
+| Mean current into vdda and vddd, 8 MHz code, steady state; logic run in d_cosim added from its Liberty energy | at most 20 | 17.291 | uA | tt | 17.291 | 17.291 | met on the schematic | core extracted, other blocks schematic |
 | Duty cycle of the gated output, stretch | at least 47, at most 53 | 55.69 | % | ss_cold | 51.54 | 55.69 | missed on the schematic (stretch) | core extracted, other blocks schematic |
-| Enable to the mirror output current (8 MHz code) staying within 2 % of settled, with mismatch | at most 5 | 1.9555 | us | tt sample 1 | 1.8285 | 1.9555 | met on the schematic | core extracted, other blocks schematic |
-| End of a 10 us supply ramp with enable high to the mirror output current staying within 2 % of settled, with mismatch | at most 5 | 1.1573 | us | tt sample 4 | 0.60912 | 1.1573 | met on the schematic | core extracted, other blocks schematic |
-| Mean current into vdda 2-3 us after enable falls, having run at code 63, from a transient | at most 100 | 21.704 | nA | ff_hot | 10.389 | 21.704 | met on the schematic | core extracted, other blocks schematic |
-| Model against transistors on frequency, codes 0, 15, 16, 31, 32, 47, 48, 63 | at most 2 | 0.1595 | % | tt temp=27 vdd=1.8 | 0.1537 | 0.1595 | met on the schematic | model (Icarus) against core extracted, other blocks schematic |
+| Enable to the mirror output current (8 MHz code) staying within 2 % of settled, with mismatch | at most 5 | 1.9962 | us | tt sample 1 | 1.8345 | 1.9962 | met on the schematic | core extracted, other blocks schematic |
+| End of a 10 us supply ramp with enable high to the mirror output current staying within 2 % of settled, with mismatch | at most 5 | 1.0789 | us | tt sample 4 | 0.58311 | 1.0789 | met on the schematic | core extracted, other blocks schematic |
+| Mean current into vdda 2-3 us after enable falls, having run at code 63, from a transient | at most 100 | 22.704 | nA | ff_hot | 10.289 | 22.704 | met on the schematic | core extracted, other blocks schematic |
+| Model against transistors on frequency, codes 0, 15, 16, 31, 32, 47, 48, 63 | at most 2 | 0.1523 | % | tt temp=27 vdd=1.8 | 0.1483 | 0.1523 | met on the schematic | model (Icarus) against core extracted, other blocks schematic |
 | Failed checks of the self-checking bench around the model (Verilator) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | RTL around the model (Verilator) |
 | Outputs unknown after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met | RTL with the kit cell models (Icarus) |
 | Violations left by the stock OpenROAD flow's detailed route | at most 0 | 0 |  | tt | 0 | 0 | met | bugosc_logic as routed by the stock OpenROAD flow |
 | Worst setup slack, slow and fast corners, 5 % derate | at least 0 | 34.847 | ns | tt | 34.847 | 34.847 | met | bugosc_logic as routed by the stock OpenROAD flow |
 | Worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.13213 | ns | tt | 0.13213 | 0.13213 | met | bugosc_logic as routed by the stock OpenROAD flow |
-| Enable to the first gated edge after the count, 8 MHz code, with mismatch | at most 5 | 4.492 | us | ss_cold_hi sample 1 | 4.329 | 4.492 | met on the schematic | core extracted, other blocks schematic |
-| Largest deviation of any gated period from the final period, with mismatch | at most 2 | 0.85 | % | ss_cold_hi sample 3 | 0.784 | 0.85 | met on the schematic | core extracted, other blocks schematic |
-| Largest deviation from 8.00 MHz over supply and temperature, 8 MHz code held, with mismatch | at most 40 | 36.115 | % | ff_hot sample 1 | 34.692 | 36.115 | met on the schematic | core extracted, other blocks schematic |
-| Enable to the mirror output current (8 MHz code) staying within 2 % of settled, every corner | at most 5 | 2.5377 | us | ss_cold | 1.5111 | 2.5377 | met on the schematic | core extracted, other blocks schematic |
-| End of a 10 us supply ramp with enable high to the mirror output current within 2 % of settled, every corner | at most 5 | 1.988 | us | ss_cold | 0.42855 | 1.988 | met on the schematic | core extracted, other blocks schematic |
+| en's return to the first gated edge after the count, after pd was high 10, 25, 40 or 60 ns, 8 MHz code | at most 5 | 4.343 | us | ss_cold_hi | 3.25 | 4.343 | met on the schematic | core extracted, other blocks schematic |
+| Largest deviation of any gated period from the final period, same wakes | at most 2 | 1.587 | % | ss_cold | 0.338 | 1.587 | met on the schematic | core extracted, other blocks schematic |
+| clk_out pulses before clk_ok, runts and short pulses, same wakes | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | core extracted, other blocks schematic |
+| Enable to the first gated edge after the count, 8 MHz code, with mismatch | at most 5 | 4.608 | us | ss_cold_hi sample 1 | 4.375 | 4.608 | met on the schematic | core extracted, other blocks schematic |
+| Largest deviation of any gated period from the final period, with mismatch | at most 2 | 0.899 | % | ss_cold_hi sample 1 | 0.765 | 0.899 | met on the schematic | core extracted, other blocks schematic |
 | clk_out pulses before clk_ok, runts and short pulses, supply ramp with en high from every flop and latch at 1 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | core extracted, other blocks schematic |
-| Largest deviation of any gated period from the settled period, same power-on | at most 2 | 0.817 | % | ff_hot | 0.327 | 0.817 | met on the schematic | core extracted, other blocks schematic |
+| Largest deviation of any gated period from the settled period, same power-on | at most 2 | 0.886 | % | ff_hot | 0.322 | 0.886 | met on the schematic | core extracted, other blocks schematic |
+| Largest deviation from 8.00 MHz over supply and temperature, 8 MHz code held, with mismatch | at most 40 | 36.555 | % | ff_hot sample 1 | 33.765 | 36.555 | met on the schematic | core extracted, other blocks schematic |
+| Enable to the mirror output current (8 MHz code) staying within 2 % of settled, every corner | at most 5 | 2.5396 | us | ss_cold | 1.5132 | 2.5396 | met on the schematic | core extracted, other blocks schematic |
+| End of a 10 us supply ramp with enable high to the mirror output current within 2 % of settled, every corner | at most 5 | 1.9769 | us | ss_cold | 0.42961 | 1.9769 | met on the schematic | core extracted, other blocks schematic |
 
 Not met: only the stretch rows (jitter 132 ps against 120, duty 55.7 % against 47-53). The
 planted fault trim_bit_weights stays a listed miss: layout/core.py refuses to draw its netlist.
 
-Since that run the reference's start-up has changed (commit 0b4cc5d: its start-up node is driven
-high until the loop conducts, after a power-down of any length) and the rewake rows have been
-added. `.ci/run` of the new commits was started in a fresh clone but had not finished when this
-README was last written, so the table above is the earlier circuit's and its rows stand for the
-new one only as far as the single-bench runs below reach. The new rows, from `signoff sim
-signoff/bugosc.toml rewake --corner C` on the mended circuit (core extracted, other blocks
-schematic; tt with the bench as committed, the other three with an earlier version of its logic
-whose flop added 1 ns, so that the holds ran 11, 26, 41 and 61 ns):
+CI time. That run took 149 minutes in all (`time make test`), over CI's limit of 7200 s and far
+over the 30 minutes that CI aims at: signoff's row check of signoff/bugosc.toml 6167 s (eight
+runs at a time; whole-macro runs 25-45 minutes each beside seven others: macro seven runs,
+rewake four, poweron four, pd four), its planted faults 2555 s after it (trim_bit_order's model
+bench at three corners, two at a time, 14-27 minutes each), signoff/core.toml 15 s. Other runs
+of this machine shared it for part of that time (a two-run deck trial for 32 minutes during the
+rows, the carries and model runs named above for 35 minutes during the faults). Since then the
+carries windows start at 1 us again (about eight more minutes of rows) and the model bench runs
+its decks four at a time (its three fault runs about half as long). No complete `.ci/run` of
+the final commit was made; its time is not known to be within 7200 s. What was done to shorten
+it, and what was tried and dropped, is in doc/failures.md.
 
-| Row | Limit | tt | ss_cold | ss_cold_hi | ff_hot | Unit |
-|---|---|---|---|---|---|---|
-| en's return to the first gated edge after the count, after pd was high 10, 25, 40 or 60 ns, 8 MHz code | at most 5 | 3.269 | 4.050 | 4.346 | 3.254 | us |
-| Largest deviation of any gated period from the final period, same wakes | at most 2 | 0.338 | 1.591 | 0.769 | 1.048 | % |
-| clk_out pulses before clk_ok, runts and short pulses, same wakes | at most 0 | 0 | 0 | 0 | 0 | |
-
-The runs of that CI (commit 0b4cc5d) that had ended by then, read from their run folders and all
-within their limits: macro at the four corners, wake-up 3.245-4.415 us (ss_cold_hi; 4.299 us in
-the table), gated periods 0.337-1.047 %, no glitch, active current 17.29 uA at tt, and over its
-three ss_cold_hi mismatch samples wake-up 4.375-4.609 us (4.492 us at most in the table) and
-gated periods 0.764-0.897 %; poweron at the four corners, no glitch and gated periods within
-0.331-0.817 %; pd 10.3-22.6 nA;
-refstart at the four corners, enable 1.51-2.54 us and ramp 0.43-1.98 us, and its five tt samples
-1.83-2.00 / 0.58-1.08 us; jitter 87.0-132.0 ps; drift 28.5-34.0 % (33.8-36.6 % over its three
-ff_hot mismatch samples); model agreement 0.148-0.152 %; qual_bench 0 failures, qual_reset 0
-unknown outputs, qual_flow 0 route violations with 34.85 / 0.132 ns setup / hold slack. Not ended
-by then: rewake at ff_hot (at tt, ss_cold and ss_cold_hi it gave 3.269 / 4.052 / 4.343 us and
-0.338 / 1.587 / 0.766 %, no glitch), the planted faults and signoff/core.toml. On the
-reference as it was, the rewake bench at ss_cold gave a 5.47 us wake-up after 10 ns and no clk_ok
-within 5.8 us after 25 ns.
-
-Other figures of the c6c2b81 run: the model bench's agreement is 0.15-0.16 % at tt, ss_cold and
-ff_hot; at each corner's own supply and temperature the model's wake-up reads 3.46 / 3.74 /
-3.50 us against the transistors' 3.32 / 4.14 / 3.30 us, its jitter 85.7 / 87.8 / 104.9 ps against
-the estimate's 85.6 / 106.7 / 109.0 ps (tt, ss_cold, ff_hot). The logic's current (design review
-R8): the macro bench adds a Liberty estimate of 1.25 uA for the qualifier's clocked flops at tt;
-the routed qualifier's report_power at 8 MHz (qual_flow, tt Liberty, 1.8 V) reads 2.46 uA in the
-steady state (inputs held, counter clock gate shut; its clock tree, port buffers and both kit
-clock gates included, which the macro counts as transistors) and 5.80 uA at OpenSTA's default
-activities. The drawn core: 165.6 x 177.8 um = 29,451 um2, zero DRC errors in KLayout and Magic,
-LVS match, capacitance extracted (`signoff run signoff/core.toml`: SIGNOFF PASS, its mirror-ratio
-row and its layout fault caught by LVS). The crossings of the ranges are in doc/crossings.md
-(`make crossings`, commit b945708: period error 0.31-1.03 %, reference ramp at most 1.33 us), the
-jitter over the supply and temperature box in doc/jitter_box.md (an earlier circuit's run).
+Other figures of the same CI run (commit 96ed145): the model bench's agreement is 0.148-0.152 % at
+tt, ss_cold and ff_hot; at each corner's own supply and temperature the model's wake-up reads
+3.46 / 3.74 / 3.50 us against the transistors' 3.32 / 4.14 / 3.30 us, its jitter 87.1 / 87.9 /
+105.0 ps against the estimate's 87.0 / 106.5 / 109.1 ps (tt, ss_cold, ff_hot). The logic's
+current (design review R8): the macro bench adds a Liberty estimate of 1.25 uA for the
+qualifier's clocked flops at tt; the routed qualifier's report_power at 8 MHz (qual_flow, tt
+Liberty, 1.8 V) reads 2.46 uA in the steady state (inputs held, counter clock gate shut; its
+clock tree, port buffers and both kit clock gates included, which the macro counts as
+transistors) and 5.80 uA at OpenSTA's default activities. The drawn core: 165.6 x 177.8 um =
+29,451 um2, zero DRC errors in KLayout and Magic, LVS match, capacitance extracted (`signoff
+run signoff/core.toml` in the same CI: SIGNOFF PASS, its mirror-ratio row and its layout fault
+caught by LVS). The crossings of the ranges are in doc/crossings.md (`make crossings`,
+commit b945708, before the reference's start-up node was changed, and not run since: period
+error 0.31-1.03 %, reference ramp at most 1.33 us), the jitter over the supply and temperature
+box in doc/jitter_box.md (an earlier circuit's run).
 
 ## Commands
 
