@@ -11,7 +11,8 @@ carries: ring frequency across the major carries 15-16, 31-32 and 47-48
 * from 0.5 us are not settled at ff_hot: code 15's halves differed by 0.66 % in every ff_hot
 * mismatch sample (CI of commit 96ed145).
 .include ../ip/bugosc.spice
-* KLU as the sparse solver: the default solver's equations, solved about 1.25 times faster here
+* KLU as the sparse solver: the default solver's equations, solved faster (pd at tt: 462 s
+* against 577 s, side by side)
 .option klu
 Vsupa vdda 0 {vdd}
 * power-down released from t = 0: each window starts from the bias's operating point with its

@@ -9,7 +9,8 @@ drift: frequency over supply and temperature with the 8 MHz code held
 * Circuit: bugosc_analog with a 0 V ammeter between the vbp diode and idac, loop closed, clk_ring
 * loaded as in the macro; sources through 50 ohm with 100 ps edges.
 .include ../ip/bugosc.spice
-* KLU as the sparse solver: the default solver's equations, solved about 1.25 times faster here
+* KLU as the sparse solver: the default solver's equations, solved faster (pd at tt: 462 s
+* against 577 s, side by side)
 .option klu
 Vsupa vdda 0 {vdd}
 * power-down released from t = 0: each window starts from the bias's operating point with its

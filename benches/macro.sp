@@ -41,7 +41,8 @@ macro: the whole macro wakes, counts, ungates, puts its bias filter in, stops an
 * steady state; an error if filt is not high there) from the transistors, plus the qualifier's flops, which d_cosim runs without
 * current: an estimate from Liberty, printed apart as i_logic_est_ua.
 .include ../ip/bugosc.spice
-* KLU as the sparse solver: the default solver's equations, solved about 1.25 times faster here
+* KLU as the sparse solver: the default solver's equations, solved faster (pd at tt: 462 s
+* against 577 s, side by side)
 .option klu
 .model bugosc_qual_cosim d_cosim(simulation="$ROOT/build/cosim/bugosc_qual_cosim.so" delay=300p)
 Vsupa vdda 0 {vdd}

@@ -11,7 +11,8 @@ pd: power-down current on the analog supply after running at code 63
 * en falls, so the stop takes it out again; vbpf_park_mv is the filter node's distance from vdda
 * (parked through its closed bypass) and filt_end its control, 3 us after en falls.
 .include ../ip/bugosc.spice
-* KLU as the sparse solver: the default solver's equations, solved about 1.25 times faster here
+* KLU as the sparse solver: the default solver's equations, solved faster (pd at tt: 462 s
+* against 577 s, side by side)
 .option klu
 .model bugosc_qual_cosim d_cosim(simulation="$ROOT/build/cosim/bugosc_qual_cosim.so" delay=300p)
 Vsupa vdda 0 {vdd}

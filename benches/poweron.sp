@@ -42,7 +42,8 @@ poweron: the whole macro's power-on with en held high, from every flop and latch
 * the first rising clk_ring edge, both latches' true nodes just before it, the qualifier's own
 * gate_en and clk_ok before bias_ok rose, and when filt rose.
 .include ../ip/bugosc.spice
-* KLU as the sparse solver: the default solver's equations, solved about 1.25 times faster here
+* KLU as the sparse solver: the default solver's equations, solved faster (pd at tt: 462 s
+* against 577 s, side by side)
 .option klu
 .model bugosc_qual_cosim d_cosim(simulation="$ROOT/build/cosim/bugosc_qual_cosim_ones.so"
 + delay=300p)

@@ -18,7 +18,8 @@ refstart: start-up of the self-biased reference, seen at the mirror's output cur
 * were 1.9125 and 2.0236 us at a 1 ns ceiling, 1.9090 and 2.0239 at 5 ns, for a fifth of the CPU
 * (hand runs of this deck).
 .include ../ip/bugosc.spice
-* KLU as the sparse solver: the default solver's equations, solved about 1.25 times faster here
+* KLU as the sparse solver: the default solver's equations, solved faster (pd at tt: 462 s
+* against 577 s, side by side)
 .option klu
 Vsupa vdda_s 0 {vdd}
 Vramp vdda vdda_s pwl(0 0)

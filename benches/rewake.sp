@@ -34,7 +34,8 @@ rewake: the whole macro wakes again after power-downs of 10, 25, 40 and 60 ns
 * 0 where bias_ok never fell, 99 where it did not rise again within the window).
 * reltol 1e-4 for runs 2 and 3, for the kit clock gate's latch (doc/failures.md).
 .include ../ip/bugosc.spice
-* KLU as the sparse solver: the default solver's equations, solved about 1.25 times faster here
+* KLU as the sparse solver: the default solver's equations, solved faster (pd at tt: 462 s
+* against 577 s, side by side)
 .option klu
 .model bugosc_qual_cosim d_cosim(simulation="$ROOT/build/cosim/bugosc_qual_cosim.so" delay=300p)
 Vsupa vdda 0 {vdd}
