@@ -9,7 +9,7 @@ PYTEST ?= $(PYTHON) -m pytest
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff pending clean
+.PHONY: all test pytest signoff signoff-run pending clean
 all: cosim ip/bugosc_core.spice build/gds/bugosc_core.gds flow
 
 # The core netlist is typed out by its generator (committed beside it).
@@ -35,14 +35,18 @@ include rtl/bench.mk
 test: all
 	@st=0; \
 	$(MAKE) --no-print-directory pytest || st=1; \
-	$(MAKE) --no-print-directory signoff || st=1; \
+	$(MAKE) --no-print-directory signoff-run || st=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$st
 
 pytest:
 	$(PYTEST) -q tests
 
+# signoff-run: the same without remaking all (test has made it; the flow would run again)
 signoff: all
+	@$(MAKE) --no-print-directory signoff-run
+
+signoff-run:
 	@st=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || st=1; done; exit $$st
 
 pending:
