@@ -90,7 +90,8 @@ bench at three corners, two at a time, 14-27 minutes each), signoff/core.toml 15
 of this machine shared it for part of that time (a two-run deck trial for 32 minutes during the
 rows, the carries and model runs named above for 35 minutes during the faults). Since then the
 carries windows start at 1 us again (about eight more minutes of rows) and the model bench runs
-its decks four at a time (its three fault runs about half as long). No complete `.ci/run` of
+its decks four at a time (its three fault runs about half as long), and `make test` runs the
+OpenROAD flow once instead of twice (about 97 s). No complete `.ci/run` of
 the final commit was made; its time is not known to be within 7200 s. What was done to shorten
 it, and what was tried and dropped, is in doc/failures.md.
 
