@@ -42,10 +42,10 @@ test: all
 pytest:
 	$(PYTEST) -q tests
 
-# signoff-run: the same without remaking all (test has made it; the flow would run again)
 signoff: all
 	@$(MAKE) --no-print-directory signoff-run
 
+# signoff without remaking all: test has made it, and the flow (phony) would run again
 signoff-run:
 	@st=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || st=1; done; exit $$st
 

@@ -30,8 +30,9 @@ other row met; three of the four planted faults caught, trim_bit_weights a liste
 SIGNOFF PASS for core. The carries rows here come from `signoff sim
 signoff/bugosc.toml carries --corner tt,ss_cold,ff_hot` of commit 58715e6 (windows from 1 us
 again, all 30 mismatch runs), whose deck is the one committed. Every other deck in that CI is the
-one committed; after it only the model bench's and qual_bench's commands changed, to run their
-independent decks side by side (MODEL_JOBS; the same decks). Every transistor figure comes from
+one committed but for comments; after it only the model bench's and qual_bench's commands
+changed, to run their independent decks side by side (MODEL_JOBS; the same decks), and the
+Makefile's test target, which now runs the OpenROAD flow once. Every transistor figure comes from
 the whole macro with bugosc_core extracted from its drawn layout (layout/core.py, capacitance
 only) and the other blocks (reference, sense, decaps, restorer, output buffer, kit cells) as
 schematics; signoff's Status says "on the schematic" because those blocks are not drawn, and the
