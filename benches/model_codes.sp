@@ -13,7 +13,9 @@ model_codes: the analog part's ring frequency at the codes that the model is hel
 * benches/model_ring.sp, so that a circuit fault that slows any code still gives its frequency:
 * with the trim bits wired in reverse (tests/faults/trim_bit_order.patch) code 32 ran at 4.6 MHz,
 * and a 1.0 us window after 0.5 us held too few periods.
-* Writes model_codes.txt in the run folder: a header line, then 'code f_hz' a code.
+* Writes model_codes.txt in the run folder: a header line, then 'code f_hz' a code. The model bench
+* runs it in two parts side by side (codes 0-31 and 32-63 of the list), each code being a
+* transient of its own.
 .include ../ip/bugosc.spice
 Vsupa vdda 0 {vdd}
 Vpd pd_s 0 0

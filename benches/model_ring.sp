@@ -54,7 +54,10 @@ let rg_runs[7] = 0.8u
 let rg_runs[8] = 0.8u
 let rg_run = 0
 let rg_tb = 0
-let rg_n = 9
+* the points run: rg_from to rg_to - 1 (the model bench runs the deck in two parts side by
+* side, points 0-4 and 5-8: each point is a transient of its own)
+let rg_from = 0
+let rg_to = 9
 let rg_i = vector(9)
 compose rg_v values 1.8 1.8 1.8 1.8 1.8 1.62 1.98 1.8 1.8
 * (compose would read '27 -40' as one difference)
@@ -118,8 +121,8 @@ let rg_k = 0
 alter @rj[resistance] = 1e12
 echo "i_a vdd_v temp_c f_hz" > model_ring.txt
 * ---- one transient a point ----
-let rg_k = 0
-while rg_k lt rg_n
+let rg_k = rg_from
+while rg_k lt rg_to
   let rg_x = rg_v[rg_k]
   let rg_y = rg_t[rg_k]
   alter @vsupa[dc] = rg_x

@@ -39,7 +39,9 @@ Printed (name = number lines only; at the run's point, SIGNOFF_VDD and SIGNOFF_T
    wake_own_us, wake_model_own_us          the transistors' and the model's wake-up there
    jitter_est_own_ps, jitter_model_own_ps  the jitter estimate and the model's jitter there:
                                            neither was fitted at that point
-Simulations run MODEL_JOBS at a time (default 1). A failed simulation (ngspice's exit status, an
+Simulations run MODEL_JOBS at a time (default 1): the ring and code decks in two parts each
+(RING_PARTS and CODES_PARTS below), then the jitter and wake decks at the run's
+point and at the corner's own point together. A failed simulation (ngspice's exit status, an
 error line in its log, a missing table), a failed fit or model run exits non-zero. CPU: 350-440
 CPU-seconds a corner in the runs of `signoff sim ... model` at tt, ss_cold and ff_hot (the ring
 deck and the codes each about a third, the jitter estimate about a sixth); the log's notes give
@@ -74,6 +76,16 @@ JITTER_SEARCH = "let tw_search = 1"
 JITTER_LIST = ("let tw_search = 0\nlet tw_n = 1\nlet tw_codes = vector(8)\nlet tw_codes[0] = {code}\n"
                "let code8 = {code}")
 MODEL_LINE = re.compile(r"^model code (\d+) f_hz (\S+) wake_s (\S+) jitter_s (\S+)$", re.M)
+# The two longest block decks run in two parts side by side, each in a folder of its own: every
+# point and code is a transient of its own, so the parts' tables joined in order are the whole
+# deck's. (part folder, the deck's lines replaced)
+RING_PARTS = (("ring_a", {"let rg_to = 9": "let rg_to = 5"}),
+              ("ring_b", {"let rg_from = 0": "let rg_from = 5"}))
+CODES_LIST = "compose tw_codes values 0 15 16 31 32 47 48 63"
+CODES_PARTS = (("codes_a", {CODES_LIST: "compose tw_codes values 0 15 16 31",
+                            "let tw_n = 8": "let tw_n = 4"}),
+               ("codes_b", {CODES_LIST: "compose tw_codes values 32 47 48 63",
+                            "let tw_n = 8": "let tw_n = 4"}))
 
 
 class BenchError(RuntimeError):
@@ -138,6 +150,23 @@ def run_all(jobs, runs):
         raise BenchError("; ".join(str(e) for e in errors))
 
 
+def join_tables(folder, name, parts):
+    """Writes folder/name from the tables of that name in the part folders: their header line
+    (the same in each part) once, then each part's rows in the order of parts."""
+    folder = pathlib.Path(folder)
+    tables = []
+    for part in parts:
+        path = folder / part / name
+        if not path.is_file():
+            raise BenchError(f"{path}: missing")
+        tables.append(path.read_text().splitlines())
+    head = tables[0][0] if tables[0] else ""
+    if not head or any(not t or t[0] != head for t in tables):
+        raise BenchError(f"{name}: the parts' header lines are missing or differ")
+    rows = [ln for t in tables for ln in t[1:]]
+    (folder / name).write_text("\n".join([head] + rows) + "\n")
+
+
 def code_8mhz(params):
     """The code whose frequency by the model's equations is nearest 8.00 MHz at 27 C, 1.8 V;
     ties go to the lower code."""
@@ -163,26 +192,43 @@ def wake_length(f_hz):
     return 0.1e-6 + 2.5e-6 + 20.0 / f_hz
 
 
-def fit_blocks(folder, env, jobs, with_codes):
-    """Steps 1-4; returns the 8 MHz code."""
+def point_decks(folder, header, code, f_hz):
+    """The jitter and wake decks at the 8 MHz code, in folder (jitter in folder/jitter)."""
+    tstop = wake_length(f_hz)
+    return [("jitter", BENCHES / "jitter.sp", pathlib.Path(folder) / "jitter", header,
+             {JITTER_SEARCH: JITTER_LIST.format(code=code)}),
+            ("model_wake", BENCHES / "model_wake.sp", folder, header,
+             {".param model_code = 24": f".param model_code = {code}",
+              ".param model_tstop = 6u": f".param model_tstop = {tstop:.3e}"})]
+
+
+def fit_blocks(folder, env, jobs, with_codes, own=None):
+    """Steps 1-4; returns the 8 MHz code. own = (folder, vdd, temp_c): the jitter and wake decks
+    at the corner's own point too, beside step 3's (own_point reads them)."""
+    folder = pathlib.Path(folder)
     header = {"header": env["header"], "netlist": env["netlist"]}
-    runs = [(n, BENCHES / f"{n}.sp", folder, header, None)
-            for n in ("model_ring", "model_ref", "model_mirror")]
+    runs = []
     if with_codes:
-        runs.insert(1, ("model_codes", BENCHES / "model_codes.sp", folder, header, None))
+        runs += [("model_codes", BENCHES / "model_codes.sp", folder / p, header, s)
+                 for p, s in CODES_PARTS]
+    runs += [("model_ring", BENCHES / "model_ring.sp", folder / p, header, s)
+             for p, s in RING_PARTS]
+    runs += [(n, BENCHES / f"{n}.sp", folder, header, None) for n in ("model_mirror", "model_ref")]
     run_all(jobs, runs)
+    join_tables(folder, "model_ring.txt", [p for p, _ in RING_PARTS])
+    if with_codes:
+        join_tables(folder, "model_codes.txt", [p for p, _ in CODES_PARTS])
     params, _ = fit.fit(folder, parts=(fit.fit_ref, fit.fit_mirror, fit.fit_ring))
     code = code_8mhz(params)
-    tstop = wake_length(fit.frequency(params, code, env["vdd"], env["temp"]))
     note(f"the model's 8 MHz code: {code}")
-    jitter_dir = pathlib.Path(folder) / "jitter"
-    run_all(jobs, [
-        ("jitter", BENCHES / "jitter.sp", jitter_dir, header,
-         {JITTER_SEARCH: JITTER_LIST.format(code=code)}),
-        ("model_wake", BENCHES / "model_wake.sp", folder, header,
-         {".param model_code = 24": f".param model_code = {code}",
-          ".param model_tstop = 6u": f".param model_tstop = {tstop:.3e}"}),
-    ])
+    runs = point_decks(folder, header, code, fit.frequency(params, code, env["vdd"], env["temp"]))
+    if own is not None:
+        own_dir, vdd, temp_c = own
+        own_header = {"header": str(header_at(env["header"], own_dir, vdd, temp_c)),
+                      "netlist": env["netlist"]}
+        runs += point_decks(own_dir, own_header, code, fit.frequency(params, code, vdd, temp_c))
+    run_all(jobs, runs)
+    jitter_dir = folder / "jitter"
     f_hz, sigma = jitter_estimate(jitter_dir)
     (pathlib.Path(folder) / "model_jitter.txt").write_text(
         f"code f_hz sigma_s\n{code} {f_hz:.9e} {sigma:.9e}\n")
@@ -276,23 +322,14 @@ def header_at(header, folder, vdd, temp_c):
     return out
 
 
-def own_point(folder, env, jobs, code8, vdd, temp_c):
-    """The transistors' wake-up and jitter estimate at the 8 MHz code at (vdd, temp_c), and the
-    model's there: (wake_s, wake_model_s, sigma_s, jitter_model_s)."""
+def own_point(folder, env, code8, vdd, temp_c):
+    """The transistors' wake-up and jitter estimate at the 8 MHz code at (vdd, temp_c), from the
+    decks that fit_blocks ran in folder, and the model's there: (wake_s, wake_model_s, sigma_s,
+    jitter_model_s)."""
     folder = pathlib.Path(folder)
-    header = {"header": str(header_at(env["header"], folder, vdd, temp_c)),
-              "netlist": env["netlist"]}
     # the model at this point, with the fitted file of the run beside it
     shutil.copyfile(folder.parent / "bugosc_model_params.svh", folder / "bugosc_model_params.svh")
     model = run_model(folder, env["process"], vdd, temp_c, code8)
-    tstop = wake_length(model[code8][0])
-    run_all(jobs, [
-        ("jitter", BENCHES / "jitter.sp", folder / "jitter", header,
-         {JITTER_SEARCH: JITTER_LIST.format(code=code8)}),
-        ("model_wake", BENCHES / "model_wake.sp", folder, header,
-         {".param model_code = 24": f".param model_code = {code8}",
-          ".param model_tstop = 6u": f".param model_tstop = {tstop:.3e}"}),
-    ])
     _, sigma = jitter_estimate(folder / "jitter")
     wake, _ = fit.read_table(folder, "wake", ("code", "t_start_s", "wake_s", "period_s"))
     return wake["wake_s"][0], model[code8][1], sigma, model[code8][2]
@@ -310,7 +347,11 @@ def main(argv):
         if len(argv) != 1:
             raise BenchError("usage: model_bench.py [--fit-only DIR]")
         folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
-        code8 = fit_blocks(folder, env, jobs, with_codes=True)
+        # the corner's own supply and temperature (the row's runs are at 27 C and 1.8 V, where
+        # JIT_C and T_START are fitted): a comparison that the fit has not seen
+        own_vdd, own_temp = corner_point(os.environ.get("SIGNOFF_CORNER", ""))
+        code8 = fit_blocks(folder, env, jobs, with_codes=True,
+                           own=(folder / "own_point", own_vdd, own_temp))
         model = run_model(folder, env["process"], env["vdd"], env["temp"], code8)
         codes, _ = fit.read_table(folder, "codes", ("code", "f_hz"))
         f_tr = dict(zip(codes["code"].astype(int), codes["f_hz"]))
@@ -319,10 +360,7 @@ def main(argv):
         err, worst = agreement({c: model[c][0] for c in CODES}, f_tr)
         wake, _ = fit.read_table(folder, "wake", ("code", "t_start_s", "wake_s", "period_s"))
         jit, _ = fit.read_table(folder, "jitter")
-        # the corner's own supply and temperature (the row's runs are at 27 C and 1.8 V, where
-        # JIT_C and T_START are fitted): a comparison that the fit has not seen
-        own_vdd, own_temp = corner_point(os.environ.get("SIGNOFF_CORNER", ""))
-        own = own_point(folder / "own_point", env, jobs, code8, own_vdd, own_temp)
+        own = own_point(folder / "own_point", env, code8, own_vdd, own_temp)
     except (BenchError, fit.FitError, KeyError, ValueError, OSError) as exc:
         print(f"model_bench: error: {exc}", file=sys.stderr)
         return 1

@@ -177,3 +177,40 @@ def test_header_at_moves_temp_and_supply(tmp_path):
     import pytest as _p
     with _p.raises(mb.BenchError):
         mb.header_at(hdr, tmp_path / "o2", 1.62, -40)
+
+
+def test_the_parts_replace_lines_of_the_block_decks():
+    # each part's lines occur once in its deck, and the parts' lists cover the deck's whole list
+    for deck, parts in (("model_ring.sp", mb.RING_PARTS), ("model_codes.sp", mb.CODES_PARTS)):
+        for _, subs in parts:
+            text = mb.compose(ROOT / "benches" / deck, "h", "c", subs)
+            for new in subs.values():
+                assert new in text
+    ring = [mb.compose(ROOT / "benches" / "model_ring.sp", "h", "c", s) for _, s in mb.RING_PARTS]
+    assert "let rg_to = 5" in ring[0] and "let rg_from = 0" in ring[0]
+    assert "let rg_from = 5" in ring[1] and "let rg_to = 9" in ring[1]
+    codes = [s[mb.CODES_LIST].split()[3:] for _, s in mb.CODES_PARTS]
+    assert codes[0] + codes[1] == [str(c) for c in mb.CODES]
+
+
+def _part(folder, name, text):
+    (folder / name).mkdir()
+    (folder / name / "t.txt").write_text(text)
+
+
+def test_join_tables_keeps_the_parts_order(tmp_path):
+    _part(tmp_path, "a", "code f_hz\n0 1e6\n15 2e6\n")
+    _part(tmp_path, "b", "code f_hz\n32 3e6\n")
+    mb.join_tables(tmp_path, "t.txt", ["a", "b"])
+    assert (tmp_path / "t.txt").read_text() == "code f_hz\n0 1e6\n15 2e6\n32 3e6\n"
+    mb.join_tables(tmp_path, "t.txt", ["b", "a"])
+    assert (tmp_path / "t.txt").read_text() == "code f_hz\n32 3e6\n0 1e6\n15 2e6\n"
+
+
+@pytest.mark.parametrize("b_text", [None, "", "code f\n32 3e6\n"])
+def test_join_tables_fails_on_a_missing_or_garbled_part(tmp_path, b_text):
+    _part(tmp_path, "a", "code f_hz\n0 1e6\n")
+    if b_text is not None:
+        _part(tmp_path, "b", b_text)
+    with pytest.raises(mb.BenchError):
+        mb.join_tables(tmp_path, "t.txt", ["a", "b"])
