@@ -10,6 +10,10 @@ mirror_dc: DC output current of the binary-weighted trim mirror at all 64 codes
 * - 1, and I(0) and I(63) in uA. An operating point whose reference did not start (I(0) under
 * 0.2 uA) stops the run with an error.
 .include ../ip/bugosc.spice
+* KLU as the sparse solver: the same solutions, faster (tt sample 1: 51.7 s against 64.5 s side
+* by side; all 90 runs of the rows gave the figures of the default solver, two of them 1 apart in
+* the sixth digit)
+.option klu
 Vsupa vdda 0 {vdd}
 Vpd pd_s 0 0
 Rpd pd_s pd 50
