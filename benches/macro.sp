@@ -123,10 +123,13 @@ echo "code_8mhz = $&code8"
 * ---- 2. the settled reference: the 8 MHz code at the corner, from its operating point ----
 * reltol 1e-4 from here: at the default 1e-3 a 1 ns step at ff_hot flipped the kit clock gate's
 * latch node with its clock and input steady (a Newton solution on the wrong side of the keeper),
-* a false glitch on clk_out; the tighter tolerance costs about twice the steps. The settled
-* window runs at the same tolerance as run 3, which it is the reference of; the search's windows
-* (clk_ring, before the gates) at the default.
-option reltol=1e-4
+* a false glitch on clk_out. chgtol 1e-13 keeps the floor of the charges' truncation error,
+* reltol times chgtol, at the default's 1e-17 C, which sets the step here: run 3 at tt took 38934
+* time points against 69329 with chgtol at its default 1e-14, with the same wake-up (within 3 ns),
+* no glitch and the period error within 0.05 points at each corner. The settled window runs at
+* the same tolerances as run 3, which it is the reference of; the search's windows (clk_ring,
+* before the gates) at the defaults.
+option reltol=1e-4 chgtol=1e-13
 alter @vsupa[dc] = v_corner
 alter @vsupd[dc] = vd_corner
 option temp=$t_corner

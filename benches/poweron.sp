@@ -34,7 +34,8 @@ poweron: the whole macro's power-on with en held high, from every flop and latch
 *      the run ends 3 us + 42 final periods + 2.5 us after the ramp: the synchroniser, the count
 *      and 15 more cycles to filt (the bias filter in) fit with a 3 us start, and the filter runs
 *      in for the rest. The run is an error if filt never rises in it.
-* reltol 1e-4 for runs 2 and 3, for the kit clock gate's latch (doc/failures.md).
+* reltol 1e-4 and chgtol 1e-13 for runs 2 and 3, as in the macro bench (the kit clock gate's
+* latch, doc/failures.md; the step set much as at the default tolerances).
 * Figures: benches/poweron_post.py reads clk_out and clk_ok of run 3 and the final period of run 2
 * (glitches, period_err_pct, wake_us, first_edge_at_us, clk_ok_at_us, f_out_mhz, f_tail_mhz,
 * gated_periods, early_peak_v and early_peak_frac: clk_out's highest level before clk_ok, and
@@ -105,7 +106,7 @@ let tw_search = 1
 .control
 echo "code_8mhz = $&code8"
 * ---- 2. the settled reference: the 8 MHz code at the corner, from its operating point ----
-option reltol=1e-4
+option reltol=1e-4 chgtol=1e-13
 alter @vsupa[dc] = v_corner
 alter @vsupd[dc] = vd_corner
 option temp=$t_corner

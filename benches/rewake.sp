@@ -32,7 +32,8 @@ rewake: the whole macro wakes again after power-downs of 10, 25, 40 and 60 ns
 * the settled period), glitches, and the rest that the macro bench prints. The deck prints each
 * hold as run (hold1_ns .. hold4_ns) and bias_ok's rise after each return (bok1_us .. bok4_us:
 * 0 where bias_ok never fell, 99 where it did not rise again within the window).
-* reltol 1e-4 for runs 2 and 3, for the kit clock gate's latch (doc/failures.md).
+* reltol 1e-4 and chgtol 1e-13 for runs 2 and 3, as in the macro bench (the kit clock gate's
+* latch, doc/failures.md; the step set much as at the default tolerances).
 .include ../ip/bugosc.spice
 * KLU as the sparse solver: the default solver's equations, solved faster (pd at tt: 462 s
 * against 577 s, side by side)
@@ -130,7 +131,7 @@ let tw_search = 1
 .control
 echo "code_8mhz = $&code8"
 * ---- 2. the settled reference: the 8 MHz code at the corner, from its operating point ----
-option reltol=1e-4
+option reltol=1e-4 chgtol=1e-13
 alter @vsupa[dc] = v_corner
 alter @vsupd[dc] = vd_corner
 option temp=$t_corner

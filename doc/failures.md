@@ -454,3 +454,33 @@ Run: `.ci/run` in a fresh clone of commit 0b4cc5d with an empty HOME, and CI of 
   0.5 us instead of 1 us (within 0.03 points of the old steps at tt and ss_cold, in about 60 % of
   the time): not settled at ff_hot, where code 15's halves differed by 0.66 % in all ten mismatch
   samples of that CI, which gave no carries figure there; back to 1 us.
+
+## CI: still over its 7200 s after KLU and the reordered rows
+Run: CI of commit 19b1edd; then trials on the pd deck cut to 5 us at tt (four side by side,
+ngspice's `rusage all`) and `signoff sim` of the benches named below.
+- Failed: CI stopped the run at 7200 s, during `signoff run signoff/bugosc.toml`.
+- Cause: the rows' runs fill the eight cores for about 100 minutes (among them 19 whole-macro
+  runs of macro, rewake, poweron and pd, each 10-27 us of the running macro at reltol 1e-4), and
+  the planted fault trim_bit_order then runs the model bench at three corners, two at a time,
+  each a chain of three stages of decks. The time step at reltol 1e-4 is set by the truncation
+  error of the small charges, whose floor is reltol times chgtol: 46167 time points in the 5 us
+  trial, 32865 at reltol 3e-4, 24407 at reltol 1e-4 with chgtol 1e-13; trtol 20 or 50 left them
+  at 46167.
+- Fix: the model bench runs its ring and code decks in two parts each and the corner's own-point
+  decks beside the row point's (two stages instead of three; the same tables and figures at tt,
+  and qual_bench's fit the same parameters); mirror_dc runs under KLU (the same figures in all
+  90 runs but two in the sixth digit); macro, rewake and poweron run their settled window and
+  run 3 at chgtol 1e-13 beside reltol 1e-4, which puts the charges' floor back at the default's
+  1e-17 C while each solution is still held to 1e-4: run 3 of the macro bench took 38934 time
+  points at tt against 69329, and at the four corners gave the same wake-up within 3 ns, no
+  glitch, period errors within 0.05 points and currents within 0.2 % (`signoff sim` of macro,
+  nominal; rewake and poweron were first run with it in CI). The pd bench keeps chgtol at its
+  default: under 1e-13 its row's figure moved by at most 1.4 %, but the current 0.5 us after en
+  fell read up to 24 % lower.
+- Tried and dropped: the trapezoidal rule in macro, rewake, poweron and carries. It took a
+  quarter fewer time points in run 3 of the whole macro with the same wake-up (within 2 ns) and
+  no glitch at the four corners, but the carries windows did not settle under it (halves
+  0.25-0.48 % apart in 7 of 30 mismatch runs, against at most 0.10 % under Gear, and frequencies
+  up to 0.2 % off Gear's), and poweron's gated periods at tt drifted from 125.5 to 124.93 ns
+  after the filter went in, against a settled 125.56 ns (Gear: 125.56 throughout). Saving only
+  a few nodes in pd and carries: 3.5 and 2 % less time.
