@@ -147,3 +147,19 @@ def test_slow_window_is_lengthened(tmp_path):
     assert re.search(r"code 24: 2 clock rises in the window; lengthened to 2\.4e-0*6 s", out, re.I), out
     assert code == 63
     assert f8 == pytest.approx(5.15, rel=2e-3)
+
+
+def test_each_code_runs_once(tmp_path):
+    # The plan's typical line: code 24 first (8.032 MHz), the law's centre is 24 again (not run
+    # again), its neighbour below 23 (7.889 MHz) brackets 8.00 MHz: two windows, 24 the nearer.
+    rc, code, _, out = run_case(tmp_path, 4.6e6, 0.143e6)
+    assert rc == 0, out
+    assert code == 24
+    runs = re.findall(r"^trim_windows: code (\d+) f_mhz", out, re.M)
+    assert runs == ["24", "23"], out
+    assert "from 2 windows" in out
+    # the bowed curve walks several codes: still no code twice
+    rc, code, _, out = run_case(tmp_path, 4.0e6, 0.02e6, 1.4e3)
+    assert rc == 0, out
+    runs = re.findall(r"^trim_windows: code (\d+) f_mhz", out, re.M)
+    assert len(runs) == len(set(runs)) and len(runs) >= 3, out
