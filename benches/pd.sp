@@ -31,9 +31,10 @@ Cwire clk_out 0 10f   $ the integrator's wire to the clock buffer
 .control
 set num_threads=1
 * reltol 1e-4: at the default 1e-3 a 1 ns step at ff_hot flipped the kit clock gate's latch
-* node with its clock and input steady (a Newton solution on the wrong side of the keeper); the
-* tighter tolerance costs about twice the steps
-option reltol=1e-4
+* node with its clock and input steady (a Newton solution on the wrong side of the keeper).
+* chgtol 1e-13 beside it keeps the floor of the charges' truncation error, reltol times chgtol,
+* at the default's 1e-17 C, as in the macro bench; that floor sets the step while the ring runs.
+option reltol=1e-4 chgtol=1e-13
 tran 1n 10.2u
 meas tran i_a avg i(vsupa) from=9u to=10u
 meas tran i_a05 avg i(vsupa) from=7.5u to=7.6u
