@@ -45,9 +45,15 @@ pytest:
 signoff: all
 	@$(MAKE) --no-print-directory signoff-run
 
-# signoff without remaking all: test has made it, and the flow (phony) would run again
+# signoff without remaking all: test has made it, and the flow (phony) would run again.
+# SIGNOFF_JOBS runs at a time, half as many again as the machine's cores: signoff starts the runs
+# in the order of the rows, so the project's own rows, whose whole-macro runs are among the
+# longest, start last; with more runs than cores they start sooner and share the cores with the
+# short ones, instead of running on alone at the end.
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 signoff-run:
-	@st=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || st=1; done; exit $$st
+	@st=0; for c in $(CONFIGS); do echo "== signoff run $$c (-j $(SIGNOFF_JOBS))"; \
+	  signoff run $$c -j $(SIGNOFF_JOBS) || st=1; done; exit $$st
 
 pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending
