@@ -22,25 +22,19 @@ output without a glitch. Its main figure is period jitter per microwatt. Supply 
 ## Results
 
 The table is signoff's own (build/signoff/bugosc/spec/table.md), from `make test` run by
-`.ci/run` in a fresh clone of commit 96ed145 with an empty HOME (`signoff run
-signoff/bugosc.toml`, every corner, mismatch samples as the rows ask), except the two carries
-rows. In that run the carries windows started at 0.5 us, which is not settled at ff_hot, and its
-ten ff_hot samples gave no figure, so that run's verdict for bugosc was SIGNOFF FAIL (every
-other row met; three of the four planted faults caught, trim_bit_weights a listed miss), and
-SIGNOFF PASS for core. The carries rows here come from `signoff sim
-signoff/bugosc.toml carries --corner tt,ss_cold,ff_hot` of commit 58715e6 (windows from 1 us
-again, all 30 mismatch runs), whose deck is the one committed. Every other deck in that CI is the
-one committed but for comments; after it only the model bench's and qual_bench's commands
-changed, to run their independent decks side by side (MODEL_JOBS; the same decks), and the
-Makefile's test target, which now runs the OpenROAD flow once. Every transistor figure comes from
-the whole macro with bugosc_core extracted from its drawn layout (layout/core.py, capacitance
-only) and the other blocks (reference, sense, decaps, restorer, output buffer, kit cells) as
-schematics; signoff's Status says "on the schematic" because those blocks are not drawn, and the
-Netlist column says what ran. The qualifier runs in d_cosim. Period jitter is an estimate from
-.noise of one stage and of the bias lines, weighted by measured shares and sensitivities, not a
-transient measurement. The rows after the locked ones (wake-up after power-downs of 10-60 ns,
-mismatch at one corner, power-on, reference start-up at every corner) are the project's own. The
-[datasheet](doc/datasheet.md) is filled from the same runs.
+`.ci/run` in a fresh clone of commit f075769 with an empty HOME (`signoff run
+signoff/bugosc.toml -j 12`, every corner, mismatch samples as the rows ask): all 33 rows
+passed; the verdict for bugosc was SIGNOFF OPEN, open only on the listed planted fault
+trim_bit_weights (three of four faults caught), and SIGNOFF PASS for core. Every deck, script
+and source in that run is the one committed; only documents changed after it. Every transistor figure comes
+from the whole macro with bugosc_core extracted from its drawn layout (layout/core.py,
+capacitance only) and the other blocks (reference, sense, decaps, restorer, output buffer, kit
+cells) as schematics; signoff's Status says "on the schematic" because those blocks are not
+drawn, and the Netlist column says what ran. The qualifier runs in d_cosim. Period jitter is an
+estimate from .noise of one stage and of the bias lines, weighted by measured shares and
+sensitivities, not a transient measurement. The rows after the locked ones (wake-up after
+power-downs of 10-60 ns, mismatch at one corner, power-on, reference start-up at every corner)
+are the project's own. The [datasheet](doc/datasheet.md) is filled from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -53,29 +47,29 @@ mismatch at one corner, power-on, reference start-up at every corner) are the pr
 | Largest deviation from 8.00 MHz over supply and temperature, 8 MHz code held | at most 40 | 33.978 | % | ff_hot | 28.452 | 33.978 | met on the schematic | core extracted, other blocks schematic |
 | Period jitter (rms), estimated from .noise, 8 MHz code | at most 250 | 132.01 | ps | ss_cold_hi | 86.956 | 132.01 | met on the schematic | core extracted, other blocks schematic |
 | Period jitter (rms), estimated from .noise, stretch | at most 120 | 132.01 | ps | ss_cold_hi | 86.956 | 132.01 | missed on the schematic (stretch) | core extracted, other blocks schematic |
-| Gated output frequency after trim at typical: 8.00 MHz within half of the 3.5 % step | at least 7.86, at most 8.14 | 7.962 | MHz | tt | 7.962 | 7.962 | met on the schematic | core extracted, other blocks schematic |
-| Gated output frequency at every corner, 8 MHz code: within the 40 % drift band | at least 4.8, at most 11.2 | 5.6303 | MHz | ss_cold_hi | 5.6303 | 7.962 | met on the schematic | core extracted, other blocks schematic |
-| Enable to the first gated edge after the qualifier's count, 8 MHz code | at most 5 | 4.414 | us | ss_cold_hi | 3.245 | 4.414 | met on the schematic | core extracted, other blocks schematic |
-| Largest deviation of any gated period from the final period | at most 2 | 1.047 | % | ff_hot | 0.338 | 1.047 | met on the schematic | core extracted, other blocks schematic |
+| Gated output frequency after trim at typical: 8.00 MHz within half of the 3.5 % step | at least 7.86, at most 8.14 | 7.9658 | MHz | tt | 7.9658 | 7.9658 | met on the schematic | core extracted, other blocks schematic |
+| Gated output frequency at every corner, 8 MHz code: within the 40 % drift band | at least 4.8, at most 11.2 | 5.6309 | MHz | ss_cold_hi | 5.6309 | 7.9658 | met on the schematic | core extracted, other blocks schematic |
+| Enable to the first gated edge after the qualifier's count, 8 MHz code | at most 5 | 4.413 | us | ss_cold_hi | 3.242 | 4.413 | met on the schematic | core extracted, other blocks schematic |
+| Largest deviation of any gated period from the final period | at most 2 | 1.028 | % | ff_hot | 0.289 | 1.028 | met on the schematic | core extracted, other blocks schematic |
 | Gated output pulses before clk_ok or shorter than a third of the final period, over wake-ups and power-down entries | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | core extracted, other blocks schematic |
-| Mean current into vdda and vddd, 8 MHz code, steady state; logic run in d_cosim added from its Liberty energy | at most 20 | 17.291 | uA | tt | 17.291 | 17.291 | met on the schematic | core extracted, other blocks schematic |
-| Duty cycle of the gated output, stretch | at least 47, at most 53 | 55.69 | % | ss_cold | 51.54 | 55.69 | missed on the schematic (stretch) | core extracted, other blocks schematic |
+| Mean current into vdda and vddd, 8 MHz code, steady state; logic run in d_cosim added from its Liberty energy | at most 20 | 17.288 | uA | tt | 17.288 | 17.288 | met on the schematic | core extracted, other blocks schematic |
+| Duty cycle of the gated output, stretch | at least 47, at most 53 | 55.68 | % | ss_cold | 51.54 | 55.68 | missed on the schematic (stretch) | core extracted, other blocks schematic |
 | Enable to the mirror output current (8 MHz code) staying within 2 % of settled, with mismatch | at most 5 | 1.9962 | us | tt sample 1 | 1.8345 | 1.9962 | met on the schematic | core extracted, other blocks schematic |
 | End of a 10 us supply ramp with enable high to the mirror output current staying within 2 % of settled, with mismatch | at most 5 | 1.0789 | us | tt sample 4 | 0.58311 | 1.0789 | met on the schematic | core extracted, other blocks schematic |
-| Mean current into vdda 2-3 us after enable falls, having run at code 63, from a transient | at most 100 | 22.704 | nA | ff_hot | 10.289 | 22.704 | met on the schematic | core extracted, other blocks schematic |
+| Mean current into vdda 2-3 us after enable falls, having run at code 63, from a transient | at most 100 | 22.66 | nA | ff_hot | 10.199 | 22.66 | met on the schematic | core extracted, other blocks schematic |
 | Model against transistors on frequency, codes 0, 15, 16, 31, 32, 47, 48, 63 | at most 2 | 0.1523 | % | tt temp=27 vdd=1.8 | 0.1483 | 0.1523 | met on the schematic | model (Icarus) against core extracted, other blocks schematic |
 | Failed checks of the self-checking bench around the model (Verilator) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | RTL around the model (Verilator) |
 | Outputs unknown after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met | RTL with the kit cell models (Icarus) |
 | Violations left by the stock OpenROAD flow's detailed route | at most 0 | 0 |  | tt | 0 | 0 | met | bugosc_logic as routed by the stock OpenROAD flow |
 | Worst setup slack, slow and fast corners, 5 % derate | at least 0 | 34.847 | ns | tt | 34.847 | 34.847 | met | bugosc_logic as routed by the stock OpenROAD flow |
 | Worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.13213 | ns | tt | 0.13213 | 0.13213 | met | bugosc_logic as routed by the stock OpenROAD flow |
-| en's return to the first gated edge after the count, after pd was high 10, 25, 40 or 60 ns, 8 MHz code | at most 5 | 4.343 | us | ss_cold_hi | 3.25 | 4.343 | met on the schematic | core extracted, other blocks schematic |
-| Largest deviation of any gated period from the final period, same wakes | at most 2 | 1.587 | % | ss_cold | 0.338 | 1.587 | met on the schematic | core extracted, other blocks schematic |
+| en's return to the first gated edge after the count, after pd was high 10, 25, 40 or 60 ns, 8 MHz code | at most 5 | 4.34 | us | ss_cold_hi | 3.25 | 4.34 | met on the schematic | core extracted, other blocks schematic |
+| Largest deviation of any gated period from the final period, same wakes | at most 2 | 1.592 | % | ss_cold | 0.302 | 1.592 | met on the schematic | core extracted, other blocks schematic |
 | clk_out pulses before clk_ok, runts and short pulses, same wakes | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | core extracted, other blocks schematic |
-| Enable to the first gated edge after the count, 8 MHz code, with mismatch | at most 5 | 4.608 | us | ss_cold_hi sample 1 | 4.375 | 4.608 | met on the schematic | core extracted, other blocks schematic |
-| Largest deviation of any gated period from the final period, with mismatch | at most 2 | 0.899 | % | ss_cold_hi sample 1 | 0.765 | 0.899 | met on the schematic | core extracted, other blocks schematic |
+| Enable to the first gated edge after the count, 8 MHz code, with mismatch | at most 5 | 4.607 | us | ss_cold_hi sample 1 | 4.373 | 4.607 | met on the schematic | core extracted, other blocks schematic |
+| Largest deviation of any gated period from the final period, with mismatch | at most 2 | 0.892 | % | ss_cold_hi sample 1 | 0.758 | 0.892 | met on the schematic | core extracted, other blocks schematic |
 | clk_out pulses before clk_ok, runts and short pulses, supply ramp with en high from every flop and latch at 1 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | core extracted, other blocks schematic |
-| Largest deviation of any gated period from the settled period, same power-on | at most 2 | 0.886 | % | ff_hot | 0.322 | 0.886 | met on the schematic | core extracted, other blocks schematic |
+| Largest deviation of any gated period from the settled period, same power-on | at most 2 | 0.888 | % | ff_hot | 0.389 | 0.888 | met on the schematic | core extracted, other blocks schematic |
 | Largest deviation from 8.00 MHz over supply and temperature, 8 MHz code held, with mismatch | at most 40 | 36.555 | % | ff_hot sample 1 | 33.765 | 36.555 | met on the schematic | core extracted, other blocks schematic |
 | Enable to the mirror output current (8 MHz code) staying within 2 % of settled, every corner | at most 5 | 2.5396 | us | ss_cold | 1.5132 | 2.5396 | met on the schematic | core extracted, other blocks schematic |
 | End of a 10 us supply ramp with enable high to the mirror output current within 2 % of settled, every corner | at most 5 | 1.9769 | us | ss_cold | 0.42961 | 1.9769 | met on the schematic | core extracted, other blocks schematic |
@@ -83,21 +77,17 @@ mismatch at one corner, power-on, reference start-up at every corner) are the pr
 Not met: only the stretch rows (jitter 132 ps against 120, duty 55.7 % against 47-53). The
 planted fault trim_bit_weights stays a listed miss: layout/core.py refuses to draw its netlist.
 
-CI time. That run took 149 minutes in all (`time make test`), over CI's limit of 7200 s and far
-over the 30 minutes that CI aims at: signoff's row check of signoff/bugosc.toml 6167 s (eight
-runs at a time; whole-macro runs 25-45 minutes each beside seven others: macro seven runs,
-rewake four, poweron four, pd four), its planted faults 2555 s after it (trim_bit_order's model
-bench at three corners, two at a time, 14-27 minutes each), signoff/core.toml 15 s. Other runs
-of this machine shared it for part of that time (a two-run deck trial for 32 minutes during the
-rows, the carries and model runs named above for 35 minutes during the faults). Since then the
-carries windows start at 1 us again (about eight more minutes of rows) and the model bench runs
-its decks four at a time (its three fault runs about half as long), and `make test` runs the
-OpenROAD flow once instead of twice (about 97 s). No complete `.ci/run` of
-the final commit was made; its time is not known to be within 7200 s. What was done to shorten
-it, and what was tried and dropped, is in doc/failures.md.
+CI time. That run took 100 minutes in all (`time make test`: 6001 s), within CI's limit of 7200
+s but far over the 30 minutes that CI aims at. The build and the tests took about 2.5 minutes;
+signoff's row check of signoff/bugosc.toml 4877 s, twelve runs at a time on eight cores
+(whole-macro runs of 16-34 minutes each: macro seven runs, rewake four, poweron four, pd four;
+carries 30 runs of 5-8 minutes); its planted faults 963 s after it (trim_bit_order runs the model
+bench at three corners, qual_count_14 the fit and qual_bench); signoff/core.toml about 20 s.
+Nothing else ran on the machine meanwhile. What was done to shorten it, and what was tried and
+dropped, is in doc/failures.md.
 
-Other figures of the same CI run (commit 96ed145): the model bench's agreement is 0.148-0.152 % at
-tt, ss_cold and ff_hot; at each corner's own supply and temperature the model's wake-up reads
+Other figures of the same CI run (commit f075769): the model bench's agreement is 0.148-0.152 %
+at tt, ss_cold and ff_hot; at each corner's own supply and temperature the model's wake-up reads
 3.46 / 3.74 / 3.50 us against the transistors' 3.32 / 4.14 / 3.30 us, its jitter 87.1 / 87.9 /
 105.0 ps against the estimate's 87.0 / 106.5 / 109.1 ps (tt, ss_cold, ff_hot). The logic's
 current (design review R8): the macro bench adds a Liberty estimate of 1.25 uA for the

@@ -484,3 +484,37 @@ ngspice's `rusage all`) and `signoff sim` of the benches named below.
   up to 0.2 % off Gear's), and poweron's gated periods at tt drifted from 125.5 to 124.93 ns
   after the filter went in, against a settled 125.56 ns (Gear: 125.56 throughout). Saving only
   a few nodes in pd and carries: 3.5 and 2 % less time.
+
+## CI: a local .ci/run of commit 7de99ca on course for about 115 minutes
+Run: `.ci/run` in a fresh clone of commit 7de99ca with an empty HOME, stopped 41 minutes into
+signoff's rows; `signoff sim` of macro, rewake, poweron, pd and carries at tt (nominal, five side
+by side, with ngspice's `rusage all` after each transient in copies of the decks); the same
+search deck run as one, four and eight copies side by side.
+- Failed: at 41 minutes the rows had reached pd (started at 33 minutes) and the macro bench's
+  four corners (25 minutes), and none of the project's own rows had begun. From the finished runs
+  (coverage 2.7 minutes a run, mirror_dc 0.66, carries 4.2, drift 4, jitter 4.8, refstart 2.5)
+  and the trials, the rows were estimated at about 700 run-minutes, and the whole run at about
+  115 minutes with the planted faults and the build.
+- Cause: the work itself, not the machine's sharing: eight copies of one deck side by side took
+  103-120 s each against 105 s alone. A whole-macro transient of 3400 equations costs about 4 ms
+  a Newton iteration, three quarters of it the devices' load; the macro bench at tt took 1236 s
+  (the search 250 s, the settled window 85 s, run 3 900 s with 51361 time points, a quarter of
+  them rejected), pd 1180 s (70207 time points at the default chgtol). The search ran four
+  windows where two or three do, and signoff starts the runs in the order of the rows, so the
+  project's own long runs start last.
+- Fix: the search keeps each code's frequency once run and walks one code at a time to a
+  bracket of 8.00 MHz (2-3 windows instead of 4, the same codes at the four corners); pd runs at
+  chgtol 1e-13 beside reltol 1e-4 (its row within 1.4 % of the default's at each corner);
+  `make test` runs signoff with half as many runs again as cores, so the last long runs share the
+  cores instead of running on alone.
+- Tried and dropped: a step cap of 2 ns (tran's TMAX) in the carries windows, where a third or
+  more of the points sat at the 1 ns cap: the frequencies came out 0.2-0.8 % higher at tt,
+  ss_cold and ff_hot, so the cap is part of their accuracy. chgtol 3e-13 in the macro bench's
+  run 2 and run 3 (20 % fewer time points): a false glitch and a period error of 50-55 % at tt
+  and ff_hot, against none and 0.29 / 1.03 % at 1e-13. Device evaluation on four OpenMP threads
+  (`set num_threads=4`) ran one search deck 2.5 times as fast alone, but with every core busy
+  it adds no throughput; the decks keep one thread.
+- Result: `.ci/run` in a fresh clone of commit f075769 (these three fixes) with an empty HOME
+  took 100 minutes (`time make test`: 6001 s; rows 4877 s, planted faults 963 s), within CI's
+  7200 s; every row passed, with the same 8 MHz codes, period errors within 0.05 points and
+  currents within 1.4 % of those of CI of commit 96ed145.
