@@ -505,8 +505,8 @@ search deck run as one, four and eight copies side by side.
 - Fix: the search keeps each code's frequency once run and walks one code at a time to a
   bracket of 8.00 MHz (2-3 windows instead of 4, the same codes at the four corners); pd runs at
   chgtol 1e-13 beside reltol 1e-4 (its row within 1.4 % of the default's at each corner; the
-  mean 0.5-0.6 us after en fell, printed by the deck and in no row, README or datasheet, reads 1.30 uA
-  at ss_cold against 1.71 uA at the default chgtol, so it is a rough figure);
+  mean 0.5-0.6 us after en fell, printed by the deck and in no row, README or datasheet, reads
+  1.30 uA at ss_cold against 1.71 uA at the default chgtol, so it is a rough figure);
   `make test` runs signoff with half as many runs again as cores, so the last long runs share the
   cores instead of running on alone.
 - Tried and dropped: a step cap of 2 ns (tran's TMAX) in the carries windows, where a third or
