@@ -48,7 +48,6 @@ let tw_th = tw_vhi / 2
 let tw_f = vector(8)
 let tw_pass = 0
 let tw_done = 0
-let tw_centre = 0
 let tw_hold = 0
 let tw_ta = 0
 let tw_tb = 0

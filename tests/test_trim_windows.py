@@ -163,3 +163,12 @@ def test_each_code_runs_once(tmp_path):
     assert rc == 0, out
     runs = re.findall(r"^trim_windows: code (\d+) f_mhz", out, re.M)
     assert len(runs) == len(set(runs)) and len(runs) >= 3, out
+
+
+def test_falling_line_is_an_error(tmp_path):
+    # A ring that slows as the code rises (a broken mirror) never brackets 8.00 MHz on the way the
+    # search walks: after eight codes it must stop with an error, not give a code.
+    rc, code, _, out = run_case(tmp_path, 12.0e6, -0.05e6)
+    assert rc != 0, out
+    assert "not bracketed after 8 codes" in out
+    assert code is None

@@ -21,20 +21,21 @@ output without a glitch. Its main figure is period jitter per microwatt. Supply 
 
 ## Results
 
-The table is signoff's own (build/signoff/bugosc/spec/table.md), from `make test` run by
-`.ci/run` in a fresh clone of commit f075769 with an empty HOME (`signoff run
-signoff/bugosc.toml -j 12`, every corner, mismatch samples as the rows ask): all 33 rows
-passed; the verdict for bugosc was SIGNOFF OPEN, open only on the listed planted fault
-trim_bit_weights (three of four faults caught), and SIGNOFF PASS for core. Every deck, script
-and source in that run is the one committed; only documents changed after it. Every transistor figure comes
-from the whole macro with bugosc_core extracted from its drawn layout (layout/core.py,
-capacitance only) and the other blocks (reference, sense, decaps, restorer, output buffer, kit
-cells) as schematics; signoff's Status says "on the schematic" because those blocks are not
-drawn, and the Netlist column says what ran. The qualifier runs in d_cosim. Period jitter is an
+The table is signoff's own (build/signoff/bugosc/spec/table.md), from `make test` run by `.ci/run`
+in a fresh clone of commit f075769 with an empty HOME (`signoff run signoff/bugosc.toml -j 12`,
+every corner, mismatch samples as the rows ask): all 33 rows passed; the verdict for bugosc was
+SIGNOFF OPEN, open only on the listed planted fault trim_bit_weights (three of four faults caught),
+and SIGNOFF PASS for core. Every deck, script and source in that run is the one committed; after it
+only documents changed, and benches/trim_windows.ctl lost one unused vector (tw_centre, left from
+the old search) with a test added for a falling frequency line (pytest run; no signoff run since).
+Every transistor figure comes from the whole macro with bugosc_core extracted from its drawn layout
+(layout/core.py, capacitance only) and the other blocks (reference, sense, decaps, restorer, output
+buffer, kit cells) as schematics; signoff's Status says "on the schematic" because those blocks are
+not drawn, and the Netlist column says what ran. The qualifier runs in d_cosim. Period jitter is an
 estimate from .noise of one stage and of the bias lines, weighted by measured shares and
 sensitivities, not a transient measurement. The rows after the locked ones (wake-up after
-power-downs of 10-60 ns, mismatch at one corner, power-on, reference start-up at every corner)
-are the project's own. The [datasheet](doc/datasheet.md) is filled from the same run.
+power-downs of 10-60 ns, mismatch at one corner, power-on, reference start-up at every corner) are
+the project's own. The [datasheet](doc/datasheet.md) is filled from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
